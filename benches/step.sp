@@ -1,0 +1,16 @@
+10 ns step to 5.5 V from a 10 ohm source
+
+.include $ROOT/benches/dut.inc
+.include $ROOT/benches/powered_pads.inc
+
+vvdd5 supply 0 pwl(0 0 10n 5.5)
+rvdd5 supply VDD5 10
+
+.control
+set num_threads=1
+set filetype=ascii
+tran 2n 12u
+write step.raw
+.endc
+
+.end
