@@ -25,13 +25,13 @@ def pulse(time, begin, end, high, low=0.0):
 # RAW FILE
 
 def test_raw_reads_names_and_values():
-    data = figures.read_raw(os.path.join(CASES, "three_points.raw"))
+    data = figures.read_raw(os.path.join(CASES, "three_points.txt"))
     assert list(data) == ["time", "v(vdd5)", "i(vvdd5)"]
     assert data["v(vdd5)"][1] == 5.0
     assert data["i(vvdd5)"][2] == -1e-6
 
 
-@pytest.mark.parametrize("name", ["garbled_value.raw", "cut_short.raw", "wrong_count.raw", "absent.raw"])
+@pytest.mark.parametrize("name", ["garbled_value.txt", "cut_short.txt", "wrong_count.txt", "absent.txt"])
 def test_raw_refuses_bad_files(name):
     with pytest.raises(MeasureError):
         figures.read_raw(os.path.join(CASES, name))
