@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists demo test tm-early clean
+.PHONY: all setup netlists demo test tm-early plots clean
 
 all: netlists
 
@@ -39,6 +39,12 @@ test: setup netlists
 # no row uses tm_early, so signoff run leaves it out
 tm-early: setup netlists
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/vdd5_clamp.toml tm_early --corner $$corner || exit 1; done
+
+# doc/plots/main_curves.png is written here
+plots: setup netlists
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	for bench in hbm step; do signoff sim signoff/vdd5_clamp.toml $$bench --corner tt >/dev/null || exit 1; done
+	python3 doc/plot_curves.py
 
 clean:
 	rm -rf $(BUILD)

@@ -43,8 +43,11 @@ says otherwise.
        slow for the 0.27 A/ns edge.
      - serious
      - Driver taken from SET (three inversions), last PMOS 300 um.
-     - hbm at ss_cold: 4.16 V at -40 C and 4.79 V at 105 C. The trigger
-       delay row on the drawn core does not exist yet.
+     - hbm at ss_cold: 4.16 V at -40 C and 4.79 V at 105 C. In a copy of
+       the hbm bench that also saves the clamp gate, GATE passed 2.5 V
+       0.73 ns (-40 C) and 0.79 ns (105 C) after VDD5 passed 1.5 V, within
+       the 0.9 ns budget. The trigger delay row on the drawn core does not
+       exist yet.
    * - 4
      - The reset point was a ratio of INV1's NMOS to the keeper, which moves
        15% over temperature, so the latch could hold on a stiff supply.

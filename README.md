@@ -28,6 +28,12 @@ for about 3 us after the gate has fallen, so that a rail behind large
 decoupling or a current-limited supply climbs back without firing the
 detector again.
 
+![HBM and step at tt](doc/plots/main_curves.png)
+
+The plot shows the latch (SET) holding the clamp through a 2 kV HBM zap and
+through a 10 ns power-up step, then releasing (schematic, tt, drawn by
+`make plots` from doc/plot_curves.py).
+
 ## Ports
 
 | Pin | Direction | Level | Function |
@@ -95,8 +101,8 @@ make demo    # HBM and TLP benches at the typical corner, printing the peaks
 make test    # installs the Python test packages, then tests and signoff run on every configuration
 ```
 
-Other targets: `make netlists` writes the leaf netlists into build/, and
-`make tm-early` runs the tm_early bench (TM released 0.2 us after the
+Other targets: `make netlists` writes the leaf netlists into build/,
+`make plots` redraws doc/plots/main_curves.png, and `make tm-early` runs the tm_early bench (TM released 0.2 us after the
 overstress ramp) at the three corners.
 
 ## Files
