@@ -89,6 +89,11 @@ the specification fixes at 5.5 V, and `signoff run` will not judge them until
 the row carries that reason. Their figures above are from `signoff sim`.
 signoff/pending lists every open item with its reason.
 
+Two budgets of the plan are missed while their rows hold. Leakage at ff_hot
+is 0.70 uA against a budget of 0.5 uA (limit 2 uA). The latch hysteresis is
+0.12 V at a 5.5 V rail against 0.15 V, from a DC sweep of the prototype latch
+at tt, and the model bench that will print it at every corner is not built.
+
 ## Running
 
 The project needs `signoff`, the sign-off command installed on the machine:
