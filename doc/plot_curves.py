@@ -1,4 +1,3 @@
-import glob
 import os
 import sys
 
@@ -12,10 +11,10 @@ import figures  # noqa: E402
 
 
 def load(bench):
-    found = sorted(glob.glob(f"build/signoff/vdd5_clamp.sim.{bench}/spec/{bench}/tt/{bench}.raw"))
-    if not found:
+    path = f"build/signoff/vdd5_clamp.sim.{bench}/spec/{bench}/tt/{bench}.raw"
+    if not os.path.exists(path):
         raise SystemExit(f"no tt run of {bench}: run signoff sim first (make plots does)")
-    return figures.read_raw(found[0])
+    return figures.read_raw(path)
 
 
 def panel(axis, data, scale, unit, title):

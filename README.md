@@ -107,8 +107,9 @@ make test    # installs the Python test packages, then tests and signoff run on 
 ```
 
 Other targets: `make netlists` writes the leaf netlists into build/,
-`make plots` redraws doc/plots/main_curves.png, and `make tm-early` runs the tm_early bench (TM released 0.2 us after the
-overstress ramp) at the three corners.
+`make plots` redraws doc/plots/main_curves.png, and `make tm-early` runs the
+tm_early bench (TM released 0.2 us after the overstress ramp) at the three
+corners.
 
 ## Files
 
@@ -119,4 +120,4 @@ overstress ramp) at the three corners.
 | benches/ | ngspice decks, shared bench parts, figures.py (figures from each deck's raw file) |
 | signoff/ | vdd5_clamp.toml, the locked limits, the pending list |
 | tests/ | tests of figures.py, with their inputs in tests/cases/ |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, the main-curve plot and its script |
