@@ -14,4 +14,5 @@ crail VDD5 0 100p
 xlogic TRIG_OBS 0 0 VDD18 VDD18 logic_in sky130_fd_sc_hd__inv_1
 cobswire TRIG_OBS 0 50f
 
-.save v(VDD5) v(VDD18) v(TRIG_OBS) v(xdut.xcore.SET)
+.save v(VDD5) v(VDD18) v(TRIG_OBS) v(xdut.xcore.SET) v(xdut.xcore.DIS)
+.save v(TM) v(xdut.xcore.xtest.ntm) v(xdut.xcore.det) v(xdut.gate)

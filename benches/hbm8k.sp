@@ -1,0 +1,15 @@
+8 kV HBM into the unpowered VDD5 rail
+
+.include $ROOT/benches/dut.inc
+.include $ROOT/benches/esd_pads.inc
+.param hbm_volts=8000
+.include $ROOT/benches/hbm_network.inc
+
+.control
+set num_threads=1
+set filetype=ascii
+tran 50p 1.5u
+write hbm8k.raw
+.endc
+
+.end
