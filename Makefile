@@ -6,11 +6,14 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup netlists demo test tm-early plots clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SUBCELLS := tm_input trigger_latch observe rc_detector clamp_driver
 
-all: netlists
+.PHONY: all setup netlists layout demo test tm-early crossings plots clean
 
-netlists: $(NETLISTS) $(BUILD)/clamp_channel.inc
+all: netlists layout
+
+netlists: $(NETLISTS) $(BUILD)/clamp_channel.inc $(BUILD)/spice/trigger_core.spice $(BUILD)/spice/trigger_core_wired.spice
 
 # the benches save the drain current of every array device
 $(BUILD)/clamp_channel.inc: spice/clamp_array.spice
@@ -25,23 +28,59 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
+# CORE NETLISTS
+# The LVS view leaves out the estimated wire loads; the wired view keeps
+# them for schematic runs.
+$(BUILD)/spice/trigger_core.spice: spice/trigger_core.spice $(NETLISTS)
+	@mkdir -p $(@D)
+	cat $(NETLISTS) >$@
+	sed '/^xwires /d' $< >>$@
+
+$(BUILD)/spice/trigger_core_wired.spice: spice/trigger_core.spice spice/trigger_core_wires.spice $(NETLISTS)
+	@mkdir -p $(@D)
+	cat $(NETLISTS) spice/trigger_core.spice spice/trigger_core_wires.spice >$@
+
+# LAYOUT
+# Magic can end a failed batch script with status 0, so each rule checks
+# that its GDS was written.
+layout: $(BUILD)/layout/trigger_core.gds
+
+$(BUILD)/layout/trigger_latch.gds $(BUILD)/layout/observe.gds: layout/inv1.tcl
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { echo "Magic wrote no GDS for $*, see $(@D)/$*.log"; exit 1; }
+
+$(BUILD)/layout/trigger_core.gds: $(SUBCELLS:%=$(BUILD)/layout/%.gds)
+
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # HBM and TLP peaks at the typical corner
-demo: setup netlists
+demo: setup netlists layout
 	for bench in hbm tlp; do signoff sim signoff/vdd5_clamp.toml $$bench --corner tt || exit 1; done
 
-test: setup netlists
+test: setup netlists layout
 	python3 -m pytest -q tests
 	for config in $(RUNS); do signoff run $$config || exit 1; done
 
 # no row uses tm_early, so signoff run leaves it out
-tm-early: setup netlists
+tm-early: setup netlists layout
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/vdd5_clamp.toml tm_early --corner $$corner || exit 1; done
 
+# The configuration lies outside signoff/, so CI leaves these runs out. A
+# failed run fails the target once all the others have finished.
+CROSSING_CORNERS := ss_cold_rc_low ff_hot_4v5_rc_high tt_rc_high tt_rc_low
+CROSSING_BENCHES := hbm tlp glitch step tm fast_ramp obs_unpowered idle
+
+crossings: setup netlists
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -n 2 -P 4 sh -c 'signoff sim crossings/vdd5_clamp_crossings.toml $$0 --corner $$1 --out $(BUILD)/crossings/$$0/$$1'
+
 # doc/plots/main_curves.png is written here
-plots: setup netlists
+plots: setup netlists layout
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	for bench in hbm step; do signoff sim signoff/vdd5_clamp.toml $$bench --corner tt >/dev/null || exit 1; done
 	python3 doc/plot_curves.py

@@ -2,8 +2,6 @@
 * a 1.8 V logic input and 50 fF of wire.
 
 .include $ROOT/spice/vdd5_clamp.spice
-.include $ROOT/spice/trigger_core.spice
-.include $ROOT/spice/trigger_core_wires.spice
 .include $ROOT/spice/clamp_array.spice
 .include $ROOT/build/clamp_channel.inc
 
@@ -15,4 +13,4 @@ xlogic TRIG_OBS 0 0 VDD18 VDD18 logic_in sky130_fd_sc_hd__inv_1
 cobswire TRIG_OBS 0 50f
 
 .save v(VDD5) v(VDD18) v(TRIG_OBS) v(xdut.xcore.SET) v(xdut.xcore.DIS)
-.save v(TM) v(xdut.xcore.xtest.ntm) v(xdut.xcore.det) v(xdut.gate)
+.save v(xdut.gate)

@@ -184,8 +184,23 @@ def latch_set(data):
     return int(vector(data, "v(xdut.xcore.set)")[-1] > vdd5[-1] / 2)
 
 
+def peak(data, name):
+    return float(np.max(vector(data, name)))
+
+
 def esd_peak(data):
-    return {"vdd5_peak_v": float(np.max(vector(data, "v(vdd5)")))}
+    return {"vdd5_peak_v": peak(data, "v(vdd5)"), "dis_peak_v": peak(data, "v(xdut.xcore.dis)")}
+
+
+def late_zap(data):
+    time = vector(data, "time")
+    late = time >= 200e-9
+    if not np.any(late):
+        raise MeasureError("the run ends before 200 ns")
+    return {
+        "dis_peak_v": peak(data, "v(xdut.xcore.dis)"),
+        "vdd5_late_peak_v": float(np.max(vector(data, "v(vdd5)")[late])),
+    }
 
 
 def tlp(data):
@@ -209,6 +224,14 @@ def step(data):
         "on_time_ns": first_stretch_above(time, channel, 0.1) * 1e9,
         "release_us": 0.0 if release is None else release * 1e6,
         "sets": count_sets(difference, 0.1),
+    }
+
+
+def fast_ramp(data):
+    time = vector(data, "time")
+    return {
+        "dis_peak_v": peak(data, "v(xdut.xcore.dis)"),
+        "on_time_ns": first_stretch_above(time, channel_current(data), 0.1) * 1e9,
     }
 
 
@@ -261,10 +284,57 @@ def observe_unpowered(data):
     return {"trig_obs_peak_v": float(np.max(vector(data, "v(trig_obs)")))}
 
 
+def trigger_delay(data):
+    """From VDD5 passing 1.5 V to the clamp gate passing 2.5 V, first rise of each."""
+    time = vector(data, "time")
+    rail = crossings(time, vector(data, "v(vdd5)"), 1.5, "rise")
+    gate = crossings(time, vector(data, "v(gate)"), 2.5, "rise")
+    if rail.size == 0 or gate.size == 0:
+        raise MeasureError("VDD5 never passes 1.5 V or the gate never passes 2.5 V")
+    return {"trigger_delay_ns": (gate[0] - rail[0]) * 1e9}
+
+
+# supply of each latch copy, by node suffix
+LATCH_SUPPLIES = {"2v2": 2.2, "5v5": 5.5}
+
+
+def latch(data):
+    time = vector(data, "time")
+    figures = {}
+    for supply, level in LATCH_SUPPLIES.items():
+        vdd5 = vector(data, f"v(vdd5_{supply})")
+        lag = vdd5 - vector(data, f"v(detn_{supply})")
+        state = vector(data, f"v(set_{supply})") - vdd5 / 2
+        start = first_reach(time, vdd5, 0.99 * level)
+        turn = time[np.argmax(lag)]
+
+        edges = {}
+        for direction in ("rise", "fall"):
+            found = crossings(time, state, 0.0, direction)
+            found = found[found > start]
+            if found.size != 1:
+                raise MeasureError(f"{supply}: expected one SET {direction} after power-up, found {found.size}")
+            edges[direction] = found[0]
+        if not edges["rise"] < turn < edges["fall"]:
+            raise MeasureError(f"{supply}: SET must rise while DETN falls and fall while it rises")
+
+        set_lag = float(np.interp(edges["rise"], time, lag))
+        reset_lag = float(np.interp(edges["fall"], time, lag))
+        figures[f"set_lag_{supply}"] = set_lag
+        figures[f"reset_lag_{supply}"] = reset_lag
+        figures[f"hysteresis_{supply}"] = set_lag - reset_lag
+    return figures
+
+
 BENCHES = {
     "hbm": esd_peak,
     "tlp": tlp,
     "tlp15": tlp,
+    "tlp_vdd18": tlp,
+    "hbm8k": late_zap,
+    "hbm8k_vdd18": late_zap,
+    "fast_ramp": fast_ramp,
+    "core_delay": trigger_delay,
     "step": step,
     "step_decoupled": step,
     "step_limited": step,
@@ -274,6 +344,7 @@ BENCHES = {
     "tm_early": test_mode_early,
     "idle": idle,
     "obs_unpowered": observe_unpowered,
+    "latch": latch,
 }
 
 

@@ -161,10 +161,53 @@ def test_tlp_current_is_taken_at_the_end_of_the_flat_top():
     time = np.linspace(0, 200e-9, 2001)
     source = np.interp(time, [0, 10e-9, 110e-9, 120e-9], [0, 57, 57, 0])
     current = np.interp(time, [0, 10e-9, 100e-9, 110e-9, 120e-9], [0, 1.2, 1.0, 1.0, 0])
-    data = {"time": time, "v(vdd5)": np.minimum(source, 4.5), "v(tlp)": source, "i(vtlp)": -current}
+    dis = pulse(time, 5e-9, 6e-9, 0.3)
+    data = {"time": time, "v(vdd5)": np.minimum(source, 4.5), "v(tlp)": source, "i(vtlp)": -current,
+            "v(xdut.xcore.dis)": dis}
     result = figures.tlp(data)
     assert result["clamp_current_a"] == pytest.approx(1.0, abs=1e-3)
     assert result["vdd5_peak_v"] == 4.5
+    assert result["dis_peak_v"] == 0.3
+
+
+# ZAPS WITH THE DISABLE
+
+def zap(late_level):
+    time = np.linspace(0, 1.5e-6, 1501)
+    vdd5 = np.interp(time, [0, 10e-9, 150e-9, 250e-9, 700e-9, 1.5e-6], [0, 10, 6, 4, late_level, 0])
+    dis = pulse(time, 2e-9, 4e-9, 0.25)
+    return {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.dis)": dis}
+
+
+# 5 V is the rail at 200 ns on its way down from the 10 V peak
+@pytest.mark.parametrize("late_level, late_peak", [(3.0, 5.0), (13.5, 13.5)])
+def test_late_zap_peak_ignores_the_first_200_ns(late_level, late_peak):
+    result = figures.late_zap(zap(late_level))
+    assert result["vdd5_late_peak_v"] == pytest.approx(late_peak, abs=0.01)
+    assert result["dis_peak_v"] == 0.25
+
+
+def test_late_zap_needs_a_run_past_200_ns():
+    data = zap(3.0)
+    short = {name: values[:150] for name, values in data.items()}
+    with pytest.raises(MeasureError):
+        figures.late_zap(short)
+
+
+def test_late_zap_needs_the_disable():
+    data = zap(3.0)
+    del data["v(xdut.xcore.dis)"]
+    with pytest.raises(MeasureError):
+        figures.late_zap(data)
+
+
+def test_fast_ramp_on_time_and_disable():
+    time = np.linspace(0, 4e-6, 4001)
+    channel = pulse(time, 0.1e-6, 1.4e-6, 2.0) + pulse(time, 2e-6, 2.2e-6, 0.5)
+    data = {"time": time, "v(xdut.xcore.dis)": pulse(time, 0.5e-6, 0.6e-6, 0.1)} | units(channel)
+    result = figures.fast_ramp(data)
+    assert result["on_time_ns"] == pytest.approx(1300, abs=2)
+    assert result["dis_peak_v"] == 0.1
 
 
 def test_test_mode_delay_counts_only_edges_after_3_volts():
@@ -186,3 +229,56 @@ def test_idle_power_adds_both_supplies():
     result = figures.idle(data)
     assert result["idd5_ua"] == pytest.approx(0.2)
     assert result["power_uw"] == pytest.approx(1.18)
+
+
+def latch_copy(supply, level, set_lag, reset_lag):
+    """One latch copy: DETN falls to a 2.5 V lag and returns, SET snaps at the given lags."""
+    time = np.linspace(0, 500e-6, 5001)
+    lag = np.interp(time, [0, 50e-6, 250e-6, 450e-6, 500e-6], [0, 0, 2.5, 0, 0])
+    high = np.where(time < 250e-6, lag > set_lag, lag > reset_lag)
+    return {"time": time, f"v(vdd5_{supply})": np.full(time.size, level), f"v(detn_{supply})": level - lag,
+            f"v(set_{supply})": np.where(high, level, 0.0)}
+
+
+def test_latch_lags_at_both_supplies():
+    data = latch_copy("2v2", 2.2, 1.2, 0.9) | latch_copy("5v5", 5.5, 1.3, 1.15)
+    result = figures.latch(data)
+    assert result["set_lag_2v2"] == pytest.approx(1.2, abs=2e-3)
+    assert result["reset_lag_2v2"] == pytest.approx(0.9, abs=2e-3)
+    assert result["hysteresis_2v2"] == pytest.approx(0.3, abs=4e-3)
+    assert result["set_lag_5v5"] == pytest.approx(1.3, abs=2e-3)
+    assert result["reset_lag_5v5"] == pytest.approx(1.15, abs=2e-3)
+    assert result["hysteresis_5v5"] == pytest.approx(0.15, abs=4e-3)
+    assert result["hysteresis_2v2"] > 0 and result["hysteresis_5v5"] > 0
+
+
+def test_latch_fails_without_a_set_edge():
+    data = latch_copy("2v2", 2.2, 1.2, 0.9) | latch_copy("5v5", 5.5, 1.3, 1.15)
+    data["v(set_5v5)"] = np.zeros(data["time"].size)
+    with pytest.raises(MeasureError):
+        figures.latch(data)
+
+
+def test_latch_fails_on_a_second_set_edge():
+    data = latch_copy("2v2", 2.2, 1.2, 0.9) | latch_copy("5v5", 5.5, 1.3, 1.15)
+    time = data["time"]
+    data["v(set_2v2)"] = np.maximum(data["v(set_2v2)"], pulse(time, 460e-6, 470e-6, 2.2))
+    with pytest.raises(MeasureError):
+        figures.latch(data)
+
+
+# TRIGGER DELAY
+
+def test_trigger_delay_from_rail_to_gate():
+    time = np.linspace(0, 10e-9, 10001)
+    rail = np.interp(time, [0, 1e-9, 5e-9], [0, 0, 8])     # 1.5 V at 1.75 ns
+    gate = np.interp(time, [0, 2e-9, 3e-9], [0, 0, 5])     # 2.5 V at 2.5 ns
+    result = figures.trigger_delay({"time": time, "v(vdd5)": rail, "v(gate)": gate})
+    assert result["trigger_delay_ns"] == pytest.approx(0.75, abs=0.01)
+
+
+def test_trigger_delay_fails_when_the_gate_stays_low():
+    time = np.linspace(0, 10e-9, 101)
+    data = {"time": time, "v(vdd5)": np.linspace(0, 8, 101), "v(gate)": np.full(101, 2.0)}
+    with pytest.raises(MeasureError):
+        figures.trigger_delay(data)

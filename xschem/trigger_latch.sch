@@ -16,8 +16,8 @@ T {against the keeper} 660 -130 0 0 0.2 0.2 {}
 T {INV2, minimum size} 1140 -330 0 0 0.2 0.2 {}
 T {loads SET lightly} 1140 -310 0 0 0.2 0.2 {}
 T {INV2 pull-down} 1140 -150 0 0 0.2 0.2 {}
-T {keeper pull-up, weaker than MN1} 1640 -330 0 0 0.2 0.2 {}
-T {sets the hysteresis} 1640 -310 0 0 0.2 0.2 {}
+T {keeper pull-up, 0.42/1.3 um for at
+least 0.15 V of hysteresis at 5.5 V} 1640 -330 0 0 0.2 0.2 {}
 T {keeper pull-down, weak} 1640 -150 0 0 0.2 0.2 {}
 T {holds SET low between events} 1640 -130 0 0 0.2 0.2 {}
 N 20 -390 20 -360 {lab=pu}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1020 -120 0 1 {name=p25 lab=VSS}
 C {lab_pin.sym} 1020 -90 0 1 {name=p26 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -300 0 0 {name=MKP
 W=0.42
-L=2
+L=1.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

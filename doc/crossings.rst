@@ -1,0 +1,219 @@
+Corner crossings
+================
+
+The sign-off corners move process, supply, temperature and the passives
+together. At ss_cold the transistors are slow and R_DET and C_DET are high,
+which lengthens the detector's time constant. At ff_hot fast transistors meet
+a short time constant and the highest supply. The crossings pull these apart. Before the corners count as closed, the shortest
+bench of each block runs once at four crossings of the specification's ranges
+(VDD5 4.5 to 5.5 V, VDD18 1.62 to 1.98 V, -40 to 105 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD5 (V)
+     - VDD18 (V)
+     - Temperature (C)
+     - R and C
+   * - ss_cold_rc_low
+     - ss
+     - 4.5
+     - 1.62
+     - -40
+     - low
+   * - ff_hot_4v5_rc_high
+     - ff
+     - 4.5
+     - 1.62
+     - 105
+     - high
+   * - tt_rc_high
+     - tt
+     - 5.0
+     - 1.8
+     - 27
+     - high
+   * - tt_rc_low
+     - tt
+     - 5.0
+     - 1.8
+     - 27
+     - low
+
+Running
+-------
+
+The corners and benches are in crossings/vdd5_clamp_crossings.toml, which is
+kept outside signoff/ so that CI leaves it out. ``make crossings`` runs hbm,
+tlp, glitch, step, tm, fast_ramp, obs_unpowered and idle at every crossing
+with ``signoff sim``, four runs at a time, each in its own folder
+(build/crossings/BENCH/CORNER). The target fails if any run fails.
+
+The hbm and tlp benches zap an unpowered rail, and step, glitch and fast_ramp
+take VDD5 to 5.5 V at every corner. The corner's VDD5 therefore reaches only
+tm (the TM level), obs_unpowered and idle. VDD18 reaches every bench with a
+powered pad.
+
+Results
+-------
+
+Every figure below comes from the schematic (xschem leaf cells, SPICE above
+them, estimated wire loads), simulated by ``make crossings``. Each is held to
+the limit of its row in signoff/vdd5_clamp.limits.toml or among the project's
+own rows in signoff/vdd5_clamp.toml, also where the specification names a
+single corner for the row (leakage, quiescent). The glitch figures are the
+nominal run, without the 30 mismatch samples of the sign-off rows.
+glitch.set_peak_v is printed to show that mismatch acts, and no row holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 12 11 12 11 12
+
+   * - Figure
+     - Row
+     - Limit
+     - ss_cold_rc_low
+     - ff_hot_4v5_rc_high
+     - tt_rc_high
+     - tt_rc_low
+   * - hbm.vdd5_peak_v
+     - function_corners
+     - at most 7.0 V
+     - 4.16
+     - 4.55
+     - 4.31
+     - 4.31
+   * - hbm.dis_peak_v
+     - hbm_dis
+     - at most 0.5 V
+     - 0.241
+     - 0.201
+     - 0.220
+     - 0.221
+   * - tlp.vdd5_peak_v
+     - tlp_peak
+     - at most 7.0 V
+     - 3.79
+     - 4.11
+     - 3.91
+     - 3.91
+   * - tlp.dis_peak_v
+     - tlp_dis
+     - at most 0.5 V
+     - 0.234
+     - 0.187
+     - 0.211
+     - 0.212
+   * - tlp.clamp_current_a
+     - tlp_current
+     - at least 1.0 A
+     - 1.064
+     - 1.058
+     - 1.062
+     - 1.062
+   * - glitch.latch_set
+     - glitch_latch
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - glitch.settle_ns
+     - glitch_settle
+     - at most 200 ns
+     - 0
+     - 0
+     - 0
+     - 0
+   * - glitch.set_peak_v
+     - none
+     - none
+     - 0.059
+     - 0.076
+     - 0.068
+     - 0.068
+   * - step.on_time_ns
+     - step_on_time
+     - at least 300 ns
+     - 1033
+     - 1701
+     - 1555
+     - 1118
+   * - step.release_us
+     - step_release
+     - at most 5.0 us
+     - 1.13
+     - 1.91
+     - 1.69
+     - 1.26
+   * - step.sets
+     - step_sets
+     - at most 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - tm.clamp_peak_ua
+     - tm_current
+     - at most 50 uA
+     - 0.0015
+     - 3.36
+     - 0.151
+     - 0.148
+   * - tm.obs_delay_ns
+     - tm_observe
+     - at most 50 ns
+     - 3.91
+     - 1.69
+     - 4.04
+     - 1.00
+   * - fast_ramp.dis_peak_v
+     - fast_ramp_dis
+     - at most 0.5 V
+     - 0.202
+     - 0.136
+     - 0.165
+     - 0.167
+   * - fast_ramp.on_time_ns
+     - fast_ramp_on_time
+     - at least 300 ns
+     - 916
+     - 1882
+     - 1562
+     - 1083
+   * - obs_unpowered.trig_obs_peak_v
+     - observe_unpowered
+     - at most 0.2 V
+     - 1.9e-9
+     - 1.9e-8
+     - 2.0e-9
+     - 2.0e-9
+   * - idle.idd5_ua
+     - leakage
+     - at most 2.0 uA
+     - 0.00022
+     - 0.474
+     - 0.0041
+     - 0.0041
+   * - idle.power_uw
+     - quiescent
+     - at most 5.0 uW
+     - 0.00099
+     - 2.13
+     - 0.020
+     - 0.020
+
+No figure misses its limit at any crossing. The smallest margins are these:
+
+- Low R and C shortens the detector's time constant, and with it the on-time.
+  The fast ramp holds the clamp for 916 ns at ss_cold_rc_low and the step for
+  1033 ns, against 300 ns.
+- DIS peaks highest at ss_cold_rc_low (0.241 V in hbm, 0.234 V in tlp), about
+  half the 0.5 V limit.
+- The fast, hot corner at 4.5 V leaks 0.474 uA, well under the 2 uA limit and
+  just under the plan's 0.5 uA budget.
+
+The observe delay in tm moves with R and C (1.00 ns at tt_rc_low, 4.04 ns at
+tt_rc_high) and stays far under 50 ns. We have not looked into the cause.

@@ -1,0 +1,151 @@
+set cell rc_detector
+set width 96.0
+set height 43.0                  ;# row height of clamp_driver
+set rail 3.0
+set finger_gap 0.29              ;# generator strip pitch is L plus this
+
+set res_l 87.0
+set res_pitch 0.83               ;# generator segment pitch at W 0.35
+set pad_outer 45.55              ;# segment end pads from the group centre
+set pad_inner 43.445
+set ring_metal 2.75              ;# generator ring metal1 runs 2.70 to 2.93 um off centre
+set mim 31.0
+set bypass_w 2.0
+
+set res_x 48.0
+set res_y 5.5
+set bypass_x 7.2
+set vdd_x 2.7                    ;# R1 feed up to the VDD5 rail
+set detn_x 4.1
+set set_x 10.5
+set gsb_x 13.1
+set mim_left 15.0
+set mim_top [expr {$height - 1.9}]
+
+# HELPERS
+
+proc rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Both metals are grown by 0.05 um around the via, which covers the
+# one-direction enclosure rules of via1, via2 and via3.
+proc via {type x0 y0 x1 y1} {
+    foreach metal [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $type] {
+        rect $metal [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
+    }
+    rect $type $x0 $y0 $x1 $y1
+}
+
+# The generator draws into a cell of its own, which is placed with the
+# centre of the anchor layer on (x, y) and then flattened.
+proc device {type params anchor x y {orient 0}} {
+    global cell
+    units internal
+    set part [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$params]
+    units microns
+    load $part
+    box values -100 -100 100 100
+    select area $anchor
+    lassign [select bbox] x0 y0 x1 y1
+    select clear
+    load $cell
+    getcell $part $orient child [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}] parent $x $y
+    flatten -doinplace
+    select clear
+    cellname delete $part
+}
+
+units microns
+drc off
+load $cell -silent
+
+# RAILS
+
+rect m1 0 0 $width $rail
+rect m1 0 [expr {$height - $rail}] $width $height
+
+# R_DET
+
+# The six segments are turned to lie along x, so the ring's long sides,
+# both with metal1 to VSS, run along the rails. Segments 0 and 5 are dummies.
+device res_high_po_0p35 "w 0.35 l $res_l nx 6 viagl 100 viagr 100" ppres $res_x $res_y 90
+foreach segment {0 1 2 3 4 5} {
+    set segment_y($segment) [expr {$res_y + ($segment - 2.5) * $res_pitch}]
+}
+set left_outer [expr {$res_x - $pad_outer}]
+set left_inner [expr {$res_x - $pad_inner}]
+set right_inner [expr {$res_x + $pad_inner}]
+set right_outer [expr {$res_x + $pad_outer}]
+
+foreach {x0 x1} [list $left_outer $left_inner $right_inner $right_outer] {
+    rect m1 $x0 [expr {$res_y - $ring_metal}] $x1 $segment_y(0)
+    rect m1 $x0 $segment_y(5) $x1 [expr {$res_y + $ring_metal}]
+}
+foreach {x0 x1 lower} [list $right_inner $right_outer 1 $left_outer $left_inner 2 $right_inner $right_outer 3] {
+    rect m1 $x0 [expr {$segment_y($lower) - 0.125}] $x1 [expr {$segment_y([expr {$lower + 1}]) + 0.125}]
+}
+
+via via1 [expr {$vdd_x - 0.2}] [expr {$segment_y(1) - 0.13}] [expr {$vdd_x + 0.2}] [expr {$segment_y(1) + 0.13}]
+rect m2 [expr {$vdd_x - 0.25}] [expr {$segment_y(1) - 0.18}] [expr {$vdd_x + 0.25}] [expr {$height - 1.5}]
+via via1 [expr {$vdd_x - 0.2}] [expr {$height - $rail + 0.5}] [expr {$vdd_x + 0.2}] [expr {$height - 2.0}]
+via via1 [expr {$detn_x - 0.2}] [expr {$segment_y(4) - 0.13}] [expr {$detn_x + 0.2}] [expr {$segment_y(4) + 0.13}]
+rect m2 [expr {$detn_x - 0.3}] [expr {$segment_y(4) - 0.18}] [expr {$detn_x + 0.3}] $height
+
+# C_DET
+
+set mim_x [expr {$mim_left + $mim / 2}]
+set mim_bottom [expr {$mim_top - $mim}]
+device cap_mim_m3_1 "w $mim l $mim" mimcap $mim_x [expr {$mim_top - $mim / 2}]
+rect m3 [expr {$mim_x - 8}] 0.4 [expr {$mim_x + 8}] $mim_bottom
+via via2 [expr {$mim_x - 7.5}] 0.8 [expr {$mim_x + 7.5}] 2.2
+via via1 [expr {$mim_x - 7.5}] 0.8 [expr {$mim_x + 7.5}] 2.2
+set y [expr {$mim_bottom + 8}]
+rect m4 [expr {$detn_x - 0.5}] [expr {$y - 0.5}] [expr {$mim_left + 1}] [expr {$y + 0.5}]
+via via3 [expr {$detn_x - 0.3}] [expr {$y - 0.4}] [expr {$detn_x + 0.3}] [expr {$y + 0.4}]
+via via2 [expr {$detn_x - 0.3}] [expr {$y - 0.4}] [expr {$detn_x + 0.3}] [expr {$y + 0.4}]
+
+# BYPASS
+
+# One two-finger PMOS holds MB2 (gate GSB) on the left and MB1 (gate SET)
+# on the right. Its strips are DETN, byp and VDD5 from left to right.
+set top [expr {$height - $rail - 0.6}]
+set bottom [expr {$top - $bypass_w}]
+set pitch [expr {0.5 + $finger_gap}]
+device pfet_g5v0d10v5 "w $bypass_w l 0.5 nf 2 topc 0 viagt 100" mvpdiff $bypass_x [expr {$top - $bypass_w / 2}]
+set x [expr {$bypass_x + $pitch}]
+rect m1 [expr {$x - 0.2}] [expr {$bottom + 0.06}] [expr {$x + 0.2}] [expr {$height - $rail}]
+set x [expr {$bypass_x - $pitch}]
+set y [expr {$bottom + $bypass_w / 2}]
+rect m1 [expr {$detn_x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.115}] [expr {$y + 0.3}]
+via via1 [expr {$detn_x - 0.25}] [expr {$y - 0.25}] [expr {$detn_x + 0.25}] [expr {$y + 0.25}]
+
+set pad_top [expr {$bottom - 0.32 + 0.115}]
+foreach {x stub_x drop} [list [expr {$bypass_x + $pitch / 2}] $set_x 1.1 [expr {$bypass_x - $pitch / 2}] $gsb_x 2.1] {
+    set y [expr {$bottom - $drop}]
+    rect m1 [expr {$x - 0.23}] [expr {$y - 0.3}] [expr {$x + 0.23}] $pad_top
+    rect m1 [expr {$x - 0.23}] [expr {$y - 0.3}] [expr {$stub_x + 0.3}] [expr {$y + 0.3}]
+    via via1 [expr {$stub_x - 0.25}] [expr {$y - 0.25}] [expr {$stub_x + 0.25}] [expr {$y + 0.25}]
+    rect m2 [expr {$stub_x - 0.3}] [expr {$y - 0.3}] [expr {$stub_x + 0.3}] $height
+}
+
+# PORTS
+
+set stub_end [expr {$height - 0.6}]
+foreach {name layer x0 y0 x1 y1} [list \
+        VDD5 m1 0 [expr {$height - $rail}] $width $height \
+        VSS m1 0 0 $width $rail \
+        DETN m2 [expr {$detn_x - 0.3}] $stub_end [expr {$detn_x + 0.3}] $height \
+        SET m2 [expr {$set_x - 0.3}] $stub_end [expr {$set_x + 0.3}] $height \
+        GSB m2 [expr {$gsb_x - 0.3}] $stub_end [expr {$gsb_x + 0.3}] $height] {
+    box values $x0 $y0 $x1 $y1
+    label $name FreeSans 0.5 0 0 0 center $layer
+    port make
+}
+
+file mkdir build/layout
+cd build/layout
+save $cell
+gds write $cell
+quit -noprompt

@@ -1,0 +1,82 @@
+source [file join [file dirname [info script]] inv1.tcl]
+
+# KEEPER SIZES
+# The placement follows these, and MKP sets the hysteresis.
+set keeper_pw 0.42
+set keeper_pl 1.3
+set keeper_nw 0.42
+set keeper_nl 10.0
+
+drc off
+load trigger_latch
+box values 0 0 0 0
+units microns
+
+# PLACEMENT
+set mkn [expr {1.7 + [ring_half $keeper_nl 1] + 0.145}]  ;# HVI reaches 0.185 past the tap
+set mkp [expr {$mkn + ($keeper_nl - $keeper_pl) / 2.0}]    ;# drains share a column
+set keeper_drain [expr {$mkn + ($keeper_nl + 0.29) / 2.0}]
+set inv2 [expr {$keeper_drain + 2.625}]                 ;# tap rings 0.6 apart
+set set_stub [expr {$inv2 + 0.7}]
+set dis_stub [expr {$set_stub + 2.1}]
+set width [expr {ceil(($inv2 + 1.6 + $inv1_width + 1.5) * 10) / 10.0}]   ;# 1.6 for the DIS stub
+set x0 [expr {$width - 1.5 - $inv1_width}]               ;# INV1 ends 1.5 from the edge
+
+# INV1 AND MNS
+set mns [expr {$x0 + 1.935}]                             ;# under MPD, which shares its gate
+lassign [mos XMNS nfet_g5v0d10v5 1 0.5 1 $mns $vss_ring] bottom top gate pitch
+lassign [inv1 $x0 $gate] mpd out_column
+wire metal1 [expr {$mns - $pitch / 2.0}] $bottom [expr {$mns - $pitch / 2.0}] $vss_ring 0.23
+set drain [expr {$mns + $pitch / 2.0}]
+via $drain [expr {($bottom + $top) / 2.0}]
+wire metal2 $drain [expr {($bottom + $top) / 2.0}] $drain $out_track 0.3
+
+# INV2
+lassign [mos XMP2 pfet_g5v0d10v5 0.84 0.5 1 $inv2 $vdd_ring] pbottom ptop pgate pitch
+lassign [mos XMN2 nfet_g5v0d10v5 0.42 0.5 1 $inv2 $vss_ring] nbottom ntop ngate
+set hold [expr {$inv2 - $pitch / 2.0}]
+set source [expr {$inv2 + $pitch / 2.0}]
+wire metal1 $source $ptop $source $vdd_ring 0.23
+wire metal1 $source $nbottom $source $vss_ring 0.23
+wire metal1 $inv2 $pgate $inv2 $ngate
+via $hold [expr {($pbottom + $ptop) / 2.0}]
+via $hold [expr {($nbottom + $ntop) / 2.0}]
+wire metal2 $hold [expr {($pbottom + $ptop) / 2.0}] $hold [expr {($nbottom + $ntop) / 2.0}]
+
+# KEEPER
+lassign [mos XMKP pfet_g5v0d10v5 $keeper_pw $keeper_pl 1 $mkp $vdd_ring] pbottom ptop pgate pitch
+lassign [mos XMKN nfet_g5v0d10v5 $keeper_nw $keeper_nl 1 $mkn $vss_ring] nbottom ntop ngate npitch
+set source [expr {$mkp - $pitch / 2.0}]
+wire metal1 $source $ptop $source $vdd_ring 0.23
+set source [expr {$mkn - $npitch / 2.0}]
+wire metal1 $source $nbottom $source $vss_ring 0.23
+wire metal1 $mkp $pgate $mkp $ngate
+via $keeper_drain [expr {($pbottom + $ptop) / 2.0}]
+via $keeper_drain [expr {($nbottom + $ntop) / 2.0}]
+wire metal2 $keeper_drain [expr {($pbottom + $ptop) / 2.0}] $keeper_drain [expr {($nbottom + $ntop) / 2.0}]
+
+# CROSS-COUPLING
+# SET crosses the HOLD column on metal1, HOLD crosses the SET column the same way
+wire metal1 $keeper_drain $out_track $set_stub $out_track 0.3
+via $keeper_drain $out_track
+via $set_stub $out_track
+wire metal2 $set_stub $out_track $out_column $out_track 0.3
+wire metal1 $hold 8.5 $mkp 8.5 0.3
+via $hold 8.5
+
+# N-WELL AND RAILS
+rect nwell [expr {$mkp - [ring_half $keeper_pl 1] - 0.475}] $well_bottom \
+    [expr {$x0 + $inv1_well}] [expr {$vdd_ring + 0.475}]
+pin VSS metal1 0 0 $width 3
+pin VDD5 metal1 0 [expr {$height - 3}] $width $height
+
+# PORT STUBS
+stub SET $set_stub $out_track
+stub DIS $dis_stub 10.0
+wire metal2 $dis_stub 10.0 $mpd 10.0 0.3
+via $mpd 10.0
+
+# OUTPUT
+finish trigger_latch
+puts "trigger_latch: width $width height $height"
+quit -noprompt
