@@ -88,10 +88,10 @@ glitch.set_peak_v is printed to show that mismatch acts, and no row holds it.
    * - hbm.dis_peak_v
      - hbm_dis
      - at most 0.5 V
-     - 0.241
-     - 0.201
-     - 0.220
-     - 0.221
+     - 0.111
+     - 0.101
+     - 0.098
+     - 0.110
    * - tlp.vdd5_peak_v
      - tlp_peak
      - at most 7.0 V
@@ -102,10 +102,10 @@ glitch.set_peak_v is printed to show that mismatch acts, and no row holds it.
    * - tlp.dis_peak_v
      - tlp_dis
      - at most 0.5 V
-     - 0.234
-     - 0.187
-     - 0.211
-     - 0.212
+     - 0.106
+     - 0.087
+     - 0.087
+     - 0.100
    * - tlp.clamp_current_a
      - tlp_current
      - at least 1.0 A
@@ -137,17 +137,17 @@ glitch.set_peak_v is printed to show that mismatch acts, and no row holds it.
    * - step.on_time_ns
      - step_on_time
      - at least 300 ns
-     - 1033
-     - 1701
-     - 1555
-     - 1118
+     - 1171
+     - 1952
+     - 1843
+     - 1285
    * - step.release_us
      - step_release
      - at most 5.0 us
-     - 1.13
-     - 1.91
-     - 1.69
-     - 1.26
+     - 1.27
+     - 2.17
+     - 1.98
+     - 1.42
    * - step.sets
      - step_sets
      - at most 1
@@ -158,31 +158,31 @@ glitch.set_peak_v is printed to show that mismatch acts, and no row holds it.
    * - tm.clamp_peak_ua
      - tm_current
      - at most 50 uA
-     - 0.0015
-     - 3.36
-     - 0.151
-     - 0.148
+     - 0.0023
+     - 4.93
+     - 0.238
+     - 0.213
    * - tm.obs_delay_ns
      - tm_observe
      - at most 50 ns
      - 3.91
-     - 1.69
-     - 4.04
-     - 1.00
+     - 3.86
+     - 0.68
+     - 2.47
    * - fast_ramp.dis_peak_v
      - fast_ramp_dis
      - at most 0.5 V
-     - 0.202
-     - 0.136
-     - 0.165
-     - 0.167
+     - 0.089
+     - 0.055
+     - 0.065
+     - 0.077
    * - fast_ramp.on_time_ns
      - fast_ramp_on_time
      - at least 300 ns
-     - 916
-     - 1882
-     - 1562
-     - 1083
+     - 939
+     - 1914
+     - 1594
+     - 1103
    * - obs_unpowered.trig_obs_peak_v
      - observe_unpowered
      - at most 0.2 V
@@ -208,12 +208,15 @@ glitch.set_peak_v is printed to show that mismatch acts, and no row holds it.
 No figure misses its limit at any crossing. The smallest margins are these:
 
 - Low R and C shortens the detector's time constant, and with it the on-time.
-  The fast ramp holds the clamp for 916 ns at ss_cold_rc_low and the step for
-  1033 ns, against 300 ns.
-- DIS peaks highest at ss_cold_rc_low (0.241 V in hbm, 0.234 V in tlp), about
-  half the 0.5 V limit.
+  The fast ramp holds the clamp for 939 ns at ss_cold_rc_low and the step for
+  1171 ns, against 300 ns.
+- DIS peaks highest at ss_cold_rc_low (0.111 V in hbm, 0.106 V in tlp), under
+  a quarter of the 0.5 V limit.
 - The fast, hot corner at 4.5 V leaks 0.474 uA, well under the 2 uA limit and
   just under the plan's 0.5 uA budget.
 
-The observe delay in tm moves with R and C (1.00 ns at tt_rc_low, 4.04 ns at
-tt_rc_high) and stays far under 50 ns. We have not looked into the cause.
+The observe delay in tm moves between 0.68 and 3.9 ns over the crossings and
+stays far under 50 ns. We have not looked into the cause of the spread.
+
+These runs are of the schematic with the 0.42/1.3 um keeper and CDIS. The
+crossings were not run on the extracted core.

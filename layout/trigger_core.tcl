@@ -15,6 +15,7 @@ set ports {
     clamp_driver  {SET GATE GSB DIS}
 }
 set tracks {DETN SET GSB DIS DET VDD18}
+set probes {tm_input {NTM metal4}}    ;# inner nets that the benches may probe
 set through {TM TRIG_OBS GATE}
 
 proc rect {layer x0 y0 x1 y1} {
@@ -48,6 +49,12 @@ foreach child $row {
         findlabel $name
         lassign [box values] sx0 sy0 sx1 sy1
         lappend stubs($name) [list [expr {$x + $sx0}] [expr {$x + $sx1}] $y1]
+    }
+    if {[dict exists $probes $child]} {
+        lassign [dict get $probes $child] name layer
+        findlabel $name
+        lassign [box values] px0 py0 px1 py1
+        set probe($name) [list $layer [expr {$x + $px0}] $py0 [expr {$x + $px1}] $py1]
     }
     load $cell -silent
     box values $x 0 $x 0
@@ -112,6 +119,12 @@ foreach name $tracks {
     if {$name eq "VDD18"} {
         port make
     }
+}
+
+foreach name [array names probe] {
+    lassign $probe($name) layer px0 py0 px1 py1
+    box values $px0 $py0 $px1 $py1
+    label $name FreeSans 0.5 0 0 0 center $layer
 }
 
 select top cell

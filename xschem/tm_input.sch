@@ -250,3 +250,14 @@ C {lab_pin.sym} 1120 70 0 1 {name=p51 lab=DIS}
 C {lab_pin.sym} 1080 100 0 0 {name=p52 lab=NTM}
 C {lab_pin.sym} 1120 130 0 1 {name=p53 lab=VSS}
 C {lab_pin.sym} 1120 100 0 1 {name=p54 lab=VSS}
+T {CDIS: 0.1 pF keeps DIS below
+0.3 V while a zap lifts VDD5
+through every threshold} 1160 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CDIS
+model=cap_mim_m3_1
+W=7
+L=7
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} 1300 270 0 1 {name=p80 lab=DIS}
+C {lab_pin.sym} 1300 330 0 1 {name=p81 lab=VSS}
