@@ -79,11 +79,14 @@ crossings: setup netlists
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	  xargs -n 2 -P 4 sh -c 'signoff sim crossings/vdd5_clamp_crossings.toml $$0 --corner $$1 --out $(BUILD)/crossings/$$0/$$1'
 
-# doc/plots/main_curves.png is written here
+# doc/plots/main_curves.png and trigger_core_layout.png are written here
+PYTHON_EXE ?= python3
+
 plots: setup netlists layout
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	for bench in hbm step; do signoff sim signoff/vdd5_clamp.toml $$bench --corner tt >/dev/null || exit 1; done
 	python3 doc/plot_curves.py
+	$(PYTHON_EXE) doc/plot_layout.py
 
 clean:
 	rm -rf $(BUILD)

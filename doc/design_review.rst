@@ -5,9 +5,10 @@ The plan was reviewed before design work by reviewers who had only the
 specification, the locked limits and the plan. They worked by reading and
 hand calculation. A second review of the plan added two cases, A1 and A2.
 The table gives each failing case, the fix, and the run or test that covers
-it. Every figure comes from the schematic, simulated by
-``signoff sim signoff/vdd5_clamp.toml BENCH --corner CORNER`` unless the row
-says otherwise.
+it. Figures in this first table come from the first-cut schematic,
+simulated by ``signoff sim signoff/vdd5_clamp.toml BENCH --corner CORNER``,
+unless the row says otherwise. The README gives every row's current figure
+on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -43,23 +44,21 @@ says otherwise.
        slow for the 0.27 A/ns edge.
      - serious
      - Driver taken from SET (three inversions), last PMOS 300 um.
-     - hbm at ss_cold: 4.16 V at -40 C and 4.79 V at 105 C. In a copy of
-       the hbm bench that also saves the clamp gate, GATE passed 2.5 V
-       0.73 ns (-40 C) and 0.79 ns (105 C) after VDD5 passed 1.5 V, within
-       the 0.9 ns budget. The trigger delay row on the drawn core does not
-       exist yet.
+     - hbm at ss_cold: 4.16 V at -40 C and 4.79 V at 105 C. Row
+       trigger_delay of signoff/trigger_core.toml on the extracted core,
+       with the clamp array as the gate load: 0.68 to 0.78 ns over the
+       three corners and both temperature ends, against 0.9 ns.
    * - 4
      - The reset point was a ratio of INV1's NMOS to the keeper, which moves
        15% over temperature, so the latch could hold on a stiff supply.
      - serious
      - INV1's PMOS (12 um) dominates both thresholds. The keeper pull-up is
        a 0.42/2 um PMOS, weaker than MN1 and a fiftieth of INV1's pull-up.
-     - step at ss_cold and ff_hot, as finding 1. The model bench that prints
-       set and reset points at every corner is not built (signoff/pending).
-       A DC sweep of the latch alone at tt, on the prototype netlist
-       outside the project, gave set
-       and reset lags of 1.30 and 1.18 V at 5.5 V, and 0.97 and 0.70 V at
-       2.2 V. The 0.15 V hysteresis budget is missed at 5.5 V.
+     - The latch bench (rows latch_*) prints the set and reset lags at 2.2
+       and 5.5 V at every corner. With the keeper at 0.42/1.3 um the reset
+       lag is 0.50 V or more and the hysteresis 0.156 V or more. The set lag
+       at ff_hot and 2.2 V is 0.81 V, under the plan's 0.9 V floor, as the
+       note on latch hysteresis explains.
    * - 5
      - tm_observe: on a ramp from 0 V the detector never makes a clean edge
        pair.
@@ -97,8 +96,9 @@ says otherwise.
      - moderate
      - The hold stack (MH1, MH2) keeps the disable until DET reports the
        detector idle.
-     - ``make tm-early``: peak clamp current 0.14 uA at tt, 0.0013 uA at
-       ss_cold, 3.1 uA at ff_hot. The supply-ramp map waits for the model.
+     - ``make tm-early``, extracted core: peak clamp current 0.33 uA at tt,
+       0.0048 uA at ss_cold, 5.6 uA at ff_hot. The supply-ramp map waits for
+       the model.
    * - A1
      - A decoupled or current-limited rail climbs slowly after the clamp
        releases, and the bypass opens before it is done, so the clamp
@@ -124,3 +124,111 @@ says otherwise.
      - Row observe_unpowered at every corner: TRIG_OBS peak below 20 nV.
        The plan's observe path in a copy at tt gave 1.80 V, so the case
        held for the plan.
+
+Second review: test mode and zaps
+---------------------------------
+
+Runs of the first cut beyond its own benches (TLP up to 3.5 A, HBM up to
+8 kV, zaps with VDD18 up, fast power-up ramps) found two faults, R1 and R2,
+and a review of the changed test-mode plan added S1 to S4. Figures after the
+fix come from ``signoff run signoff/vdd5_clamp.toml`` with the core drawn and
+extracted (C only) and the array schematic under its estimated loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with figures
+   * - R1
+     - TM floating, VDD18 up, VDD5 0 to 5.5 V in 50 ns: TM couples to
+       0.86 V, the TM branch pulls NTM down, DIS rises and the hold branch
+       latches it. The clamp conducted for 64 ns at ff_hot.
+     - serious
+     - The TM device is driven through two diode drops powered from TM
+       (MS1, MS2) and TM has 2 pF to VSS (CTM). The note on the disable
+       setting itself gives the runs.
+     - Rows fast_ramp_dis and fast_ramp_on_time at every corner: DIS 0.13
+       to 0.16 V, on-time 1381 ns or more. Row fast_ramp_dis_mismatch, 30
+       samples at each corner: 0.128 to 0.161 V.
+   * - R2
+     - 8 kV HBM, VDD18 floating: NTM lags VDD5, DIS rises and the hold
+       branch, returned straight to VSS, latches the disable mid-zap. VDD5
+       reached 13.5 V at ff_hot.
+     - serious
+     - The hold branch returns through the VDD18 device MT2. CB is 0.5 pF,
+       so NTM lags a 10 V zap by 0.4 V. CDIS (0.1 pF) holds DIS while VDD5
+       is below every threshold, which the drawn wiring made necessary.
+     - Rows hbm8k_dis and hbm8k_late at every corner and both temperature
+       ends: DIS 0.24 to 0.29 V, VDD5 after 200 ns 5.44 V at most. hbm, tlp
+       and tlp15 print their DIS peak too (rows hbm_dis, tlp_dis,
+       tlp15_dis): 0.19 to 0.22 V.
+   * - S1
+     - A TM stage powered from VDD5 acts only once VDD5 is up, too late at
+       ff_hot where the latch sets near 0.8 V of VDD5.
+     - serious
+     - TM gates the NTM pull-down directly, through the diode drops that TM
+       itself powers. Nothing in the TM branch needs VDD5.
+     - tm_current at every corner: 5.6 uA at most (ff_hot). tm_observe:
+       4.4 ns at most. observe_unpowered: 0.3 uV. ``make tm-early``: peak
+       clamp current 0.33 uA at tt, 0.0048 uA at ss_cold, 5.6 uA at ff_hot.
+   * - S2
+     - With VDD18 up and VDD5 unpowered, a floating TM carries a fifth of
+       the zap (about 2 V at 8 kV), above a plain NMOS threshold.
+     - serious
+     - The branch needs about 2.5 V of TM at ff_hot (3.35 V at ss_cold) in
+       a DC sweep of the branch alone, and CTM cuts the coupled TM to 1.17 V
+       at a 10.1 V zap (hbm8k_vdd18 at ff_hot, schematic).
+     - Rows hbm8k_vdd18_dis, hbm8k_vdd18_late, tlp_vdd18_dis and
+       tlp_vdd18_peak at every corner and both temperature ends: DIS 0.29 V
+       at most, TLP peak 4.33 V at most.
+   * - S3
+     - The set point sits outside the 0.9 to 1.6 V budget at both ends, and
+       the glitch rows ran mismatch at tt only.
+     - moderate
+     - The budget stands. The glitch rows run 30 samples at every corner.
+     - glitch_latch and glitch_settle: 0 in every sample at every corner.
+       Latch bench as finding 4. The top of the budget holds (1.46 V at
+       ss_cold and 5.5 V).
+   * - S4
+     - The plan named a DISB-gated PMOS in INV1's pull-up, which would keep
+       INV1 from setting the latch.
+     - moderate
+     - INV1's pull-up PMOS MPD is gated by DIS, as built from the first cut.
+     - Every zap row, since INV1 must set the latch for the clamp to work.
+
+Open, known limits
+------------------
+
+Both were measured on the first-cut schematic in the second review and were
+not run again here. No repair is made for them.
+
+- A zap on a powered rail starts with DETN at VDD5, so INV1's NMOS is fully
+  on and the latch does not set. The driver then regulates the lag and the
+  clamp works as a half-latch. A 1 A TLP onto the rail held at the corner's
+  supply through 10 ohm peaked at 6.6, 7.15 and 6.9 V (tt, ss_cold, ff_hot),
+  and the clamp then held the supply near 1.4 V for about 0.8 us.
+- DRV1 trips below INV2, so on a powered rail the gate can be driven while
+  the latch is unset. A 1.0 V, 2 ns glitch on 5.5 V drew 97 mA for 0.14 us
+  at ff_hot. The specification's 500 mV glitch stays below 4 uA.
+
+Corners and mismatch
+--------------------
+
+The crossings of the specification's ranges are recorded in the note on
+corner crossings (``make crossings``, schematic). No figure misses there.
+
+Mismatch runs 30 fixed-seed samples at tt, ss_cold and ff_hot where matching
+matters, on the extracted core:
+
+- INV1 against its replica (tm_observe_mismatch): 0.21 to 4.37 ns against
+  50 ns.
+- The latch on the 10 ohm step (step_sets_mismatch, step_release_mismatch):
+  one set in every sample, release 1.66 to 1.94 us.
+- The qualifier (fast_ramp_dis_mismatch): DIS 0.128 to 0.161 V.
+- The glitch rows of the specification: latch unset and no current above
+  1 mA in every sample.
+

@@ -17,9 +17,17 @@ while the detector keeps working, and TRIG_OBS reports the detector in the
        C_DET     ║ latch (INV2 + keeper)        │         │ 26 x 100 um
        │         ║                              GSB: gate sense, held ~3 us
        │         └─ replica ─ REP ─ 2 inverters ─ DET ─ 2 VDD18 inverters ─ TRIG_OBS
- TM ───┴─ qualifier (TM and VDD18, held while DET) ─ DIS: opens INV1, holds SET and GATE low
+ TM ───┴─ 2 diode drops ─ TG ─ qualifier (TG and VDD18, held by DIS and DET
+       │                       through VDD18) ─ NTM ─ DIS: opens INV1, holds SET and GATE low
+       CTM 2 pF
  VSS ────────────────────────────────────────────────────────────────────┘
 ```
+
+TM reaches the qualifier through two diode drops that TM itself powers, and
+carries 2 pF to VSS, so a floating TM that a zap couples up never acts, while
+a tester's TM at the VDD5 level acts from the first instant of a ramp. Both
+branches that pull NTM down, the TM branch and the hold branch, need VDD18
+up, so no path sets or holds the disable with VDD18 down.
 
 After an event the latch resets once DETN is within about 1 V of VDD5. The
 bypass across R_DET then ties DETN to VDD5 while the long-channel pull-down of
@@ -31,8 +39,22 @@ detector again.
 ![HBM and step at tt](doc/plots/main_curves.png)
 
 The plot shows the latch (SET) holding the clamp through a 2 kV HBM zap and
-through a 10 ns power-up step, then releasing (schematic, tt, drawn by
+through a 10 ns power-up step, then releasing (extracted core, tt, drawn by
 `make plots` from doc/plot_curves.py).
+
+The trigger core is drawn in Magic by layout/trigger_core.tcl, which places
+the five drawn leaf cells in one row (tm_input, trigger_latch, observe,
+rc_detector, clamp_driver) and joins them by metal3 tracks in a channel above
+the row. INV1 at the right edge of trigger_latch and its replica at the left
+edge of observe are drawn by one procedure and sit side by side. R_DET is one
+group of six segments with a dummy at each end, and C_DET is one MIM block.
+Every NMOS has a p+ ring to VSS and every PMOS an n+ ring to its well's
+supply. The core measures 281.2 x 57.5 um (16169 um2).
+
+![Trigger core layout](doc/plots/trigger_core_layout.png)
+
+The layout picture is drawn from the built GDS by doc/plot_layout.py
+(`make plots`).
 
 ## Ports
 
@@ -46,70 +68,100 @@ through a 10 ns power-up step, then releasing (schematic, tt, drawn by
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells, SPICE above
-them, estimated wire loads), simulated by `signoff sim signoff/vdd5_clamp.toml
-BENCH --corner CORNER` at each corner. No figure comes from the model or an
-extracted layout yet. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C,
-high R and C) and ff_hot (5.5 V, 105 C, low R and C). Where a row runs at
-both temperature ends, the worse end is shown.
+Every figure below comes from `signoff run signoff/vdd5_clamp.toml`, with
+the trigger core drawn and extracted (capacitance only) and the clamp array
+schematic under its estimated bus and gate-line loads. The latch rows come
+from a block bench of the schematic leaf cells (trigger_latch and
+clamp_driver), since the extracted core is flat. No figure comes from the
+model, which is not built. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V,
+-40 C, high R and C) and ff_hot (5.5 V, 105 C, low R and C). Where a row runs
+at both temperature ends or over mismatch samples, the worse value is shown.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status in `signoff run` |
-|---|---|---|---|---|---|
-| function_typical (HBM 2 kV peak) | at most 7.0 V | 4.31 | | | met |
-| function_corners (HBM, -40 and 105 C) | at most 7.0 V | 4.67 | 4.79 | 4.55 | pending (tool) |
-| tlp_peak (1 A) | at most 7.0 V | 4.22 | 4.33 | 4.11 | pending (tool, layout) |
-| tlp_current | at least 1.0 A | 1.056 | 1.053 | 1.058 | pending (tool) |
-| tlp_stretch (1.5 A) | at most 6.5 V | 5.09 | 4.90 | 5.38 | stretch, not judged (tool) |
-| step_on_time | at least 300 ns | 1322 | 1457 | 1236 | pending (tool) |
-| step_release | at most 5.0 us | 1.46 | 1.55 | 1.45 | pending (tool) |
-| ramp_current | at most 100 uA | 0.13 | 0.0012 | 3.9 | pending (tool) |
-| powerup_latch | 0 | 0 | 0 | 0 | pending (tool) |
-| glitch_latch (30 samples) | 0 | 0 | 0 | 0 | met |
-| glitch_settle (30 samples) | at most 200 ns | 0 | 0 | 0 | met |
-| tm_current | at most 50 uA | 0.14 | 0.0013 | 3.1 | met |
-| tm_observe | at most 50 ns | 3.9 | 3.8 | 3.9 | met |
-| leakage | at most 2 uA | | | 0.70 | met |
-| quiescent | at most 5 uW | 0.020 | | | met |
-| model_peak | at most 5 % | | | | pending (model not built) |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_typical (HBM 2 kV peak) | at most 7.0 V | 4.31 | | |
+| function_corners (HBM, -40 and 105 C) | at most 7.0 V | 4.67 | 4.79 | 4.55 |
+| tlp_peak (1 A) | at most 7.0 V | 4.22 | 4.33 | 4.11 |
+| tlp_current | at least 1.0 A | 1.056 | 1.053 | 1.058 |
+| tlp_stretch (1.5 A, not judged) | at most 6.5 V | 5.09 | 4.90 | 5.38 |
+| step_on_time | at least 300 ns | 1637 | 1796 | 1470 |
+| step_release | at most 5.0 us | 1.78 | 1.89 | 1.69 |
+| ramp_current | at most 100 uA | 0.29 | 0.0036 | 7.0 |
+| powerup_latch | 0 | 0 | 0 | 0 |
+| glitch_latch (30 samples) | 0 | 0 | 0 | 0 |
+| glitch_settle (30 samples) | at most 200 ns | 0 | 0 | 0 |
+| tm_current | at most 50 uA | 0.33 | 0.0048 | 5.6 |
+| tm_observe | at most 50 ns | 1.7 | 4.4 | 1.1 |
+| leakage | at most 2 uA | | | 0.70 |
+| quiescent | at most 5 uW | 0.021 | | |
+| model_peak | at most 5 % | | | |
+
+model_peak is open: the model is not built (signoff/pending). The trigger
+core's own configuration, signoff/trigger_core.toml, passes DRC (the kit's
+KLayout deck and Magic's full rules), LVS and its one row:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| trigger_delay (VDD5 at 1.5 V to GATE at 2.5 V, 2 kV HBM, -40 and 105 C) | at most 0.9 ns | 0.76 | 0.78 | 0.74 |
 
 The project adds rows of its own for cases found in review:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | step_sets (latch set events in the step) | at most 1 | 1 | 1 | 1 |
-| decoupled_release (step into 33 nF) | at most 5.0 us | 1.71 | 1.79 | 1.73 |
+| decoupled_release (step into 33 nF) | at most 5.0 us | 2.02 | 2.12 | 1.96 |
 | decoupled_sets | at most 1 | 1 | 1 | 1 |
-| limited_release (100 mA into 47 nF) | at most 5.0 us | 2.90 | 2.96 | 2.90 |
+| limited_release (100 mA into 47 nF) | at most 5.0 us | 3.26 | 3.35 | 3.27 |
 | limited_sets | at most 1 | 1 | 1 | 1 |
-| observe_unpowered (TRIG_OBS peak, VDD5 absent) | at most 0.2 V | 2e-9 | 2e-9 | 2e-8 |
-
-"Pending (tool)" marks a locked row that gives no reason for a bench without
-the corner's supply. Those benches have an unpowered rail, or a stimulus that
-the specification fixes at 5.5 V, and `signoff run` will not judge them until
-the row carries that reason. Their figures above are from `signoff sim`.
-signoff/pending lists every open item with its reason.
+| observe_unpowered (TRIG_OBS peak, VDD5 absent) | at most 0.2 V | 3e-7 | 3e-7 | 3e-7 |
+| fast_ramp_dis (DIS peak, 50 ns ramp, TM floating) | at most 0.5 V | 0.15 | 0.16 | 0.13 |
+| fast_ramp_on_time | at least 300 ns | 1386 | 1417 | 1381 |
+| hbm_dis, tlp_dis, tlp15_dis (DIS peak) | at most 0.5 V | 0.22 | 0.22 | 0.22 |
+| hbm8k_dis (8 kV, VDD18 floating) | at most 0.5 V | 0.29 | 0.29 | 0.29 |
+| hbm8k_late (VDD5 after 200 ns) | at most 7.0 V | 5.31 | 5.44 | 5.18 |
+| hbm8k_vdd18_dis (8 kV, VDD18 up) | at most 0.5 V | 0.29 | 0.29 | 0.29 |
+| hbm8k_vdd18_late | at most 7.0 V | 5.31 | 5.44 | 5.18 |
+| tlp_vdd18_dis (1 A, VDD18 up) | at most 0.5 V | 0.20 | 0.19 | 0.20 |
+| tlp_vdd18_peak | at most 7.0 V | 4.22 | 4.33 | 4.11 |
+| latch_set_lag_2v2, _5v5 | at most 1.6 V | 1.31 | 1.46 | 1.12 |
+| latch_reset_lag_2v2, _5v5 | at least 0.4 V | 0.51 | 0.50 | 0.53 |
+| latch_hysteresis_2v2, _5v5 | at least 0.15 V | 0.175 | 0.188 | 0.156 |
+| fast_ramp_dis_mismatch (30 samples) | at most 0.5 V | 0.15 | 0.16 | 0.14 |
+| tm_observe_mismatch (30 samples) | at most 50 ns | 4.2 | 4.4 | 4.1 |
+| step_sets_mismatch (30 samples) | at most 1 | 1 | 1 | 1 |
+| step_release_mismatch (30 samples) | at most 5.0 us | 1.82 | 1.94 | 1.71 |
 
 Two budgets of the plan are missed while their rows hold. Leakage at ff_hot
-is 0.70 uA against a budget of 0.5 uA (limit 2 uA). The latch hysteresis is
-0.12 V at a 5.5 V rail against 0.15 V, from a DC sweep of the prototype latch
-at tt, and the model bench that will print it at every corner is not built.
+is 0.70 uA against a budget of 0.5 uA (limit 2 uA). The set lag at ff_hot
+and 2.2 V is 0.81 V against the budget's floor of 0.9 V. It follows INV1's
+PMOS threshold, and the glitch rows under mismatch at every corner are its
+test (doc/notes/latch_hysteresis.rst). The crossings of the specification's
+ranges (`make crossings`, schematic) are in doc/crossings.rst.
+
+The IP has no clocked logic, so the check's logic items (a bench around the
+model, the reset test in Icarus, the OpenROAD flow and a logic fault) do not
+apply. Two planted faults are caught: a hold branch gated by DET instead of
+DIS (fails fast_ramp_dis) and a missing via on R_DET's feed (fails LVS). The
+third, which must move a model figure, waits for the model.
 
 ## Running
 
 The project needs `signoff`, the sign-off command installed on the machine:
 only a run whose last line is SIGNOFF PASS is signed off. It also needs
-ngspice, xschem, the sky130A PDK under $PDK_ROOT, GNU make and Python 3 with
-NumPy (pytest for the tests).
+ngspice, xschem, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT,
+GNU make and Python 3 with NumPy (pytest for the tests).
 
 ```
 make demo    # HBM and TLP benches at the typical corner, printing the peaks
 make test    # installs the Python test packages, then tests and signoff run on every configuration
 ```
 
-Other targets: `make netlists` writes the leaf netlists into build/,
-`make plots` redraws doc/plots/main_curves.png, and `make tm-early` runs the
-tm_early bench (TM released 0.2 us after the overstress ramp) at the three
-corners.
+Other targets: `make netlists` writes the leaf netlists and the core's LVS
+and wired views into build/, `make layout` draws the trigger core into
+build/layout/, `make plots` redraws the two pictures in doc/plots,
+`make tm-early` runs the tm_early bench (TM released 0.2 us after the
+overstress ramp) at the three corners, and `make crossings` runs each block's
+shortest bench at the crossings of the specification's ranges.
 
 ## Files
 
@@ -117,7 +169,9 @@ corners.
 |---|---|
 | xschem/ | leaf cells: rc_detector, trigger_latch, clamp_driver, observe, tm_input, clamp_unit |
 | spice/ | clamp_array, trigger_core, its estimated wire loads, vdd5_clamp (the IP) |
+| layout/ | Magic scripts of the drawn leaf cells and of the trigger core that joins them |
 | benches/ | ngspice decks, shared bench parts, figures.py (figures from each deck's raw file) |
-| signoff/ | vdd5_clamp.toml, the locked limits, the pending list |
-| tests/ | tests of figures.py, with their inputs in tests/cases/ |
-| doc/ | design review, design notes, the main-curve plot and its script |
+| signoff/ | vdd5_clamp.toml (the IP), trigger_core.toml (the drawn core), the locked limits, the pending list |
+| crossings/ | the corner-crossing configuration, outside signoff/ so that CI leaves it out |
+| tests/ | tests of figures.py with their inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review, corner crossings, design notes, the plots and their scripts |
