@@ -32,38 +32,7 @@ set gsb_x 49.0
 
 # HELPERS
 
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-# Both metals are grown by 0.05 um around the via, which covers the
-# one-direction enclosure rules of via1, via2 and via3.
-proc via {type x0 y0 x1 y1} {
-    foreach metal [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $type] {
-        rect $metal [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
-    }
-    rect $type $x0 $y0 $x1 $y1
-}
-
-# The generator draws into a cell of its own, which is placed with the
-# centre of the anchor layer on (x, y) and then flattened.
-proc device {type params anchor x y} {
-    global cell
-    units internal
-    set part [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$params]
-    units microns
-    load $part
-    box values -100 -100 100 100
-    select area $anchor
-    lassign [select bbox] x0 y0 x1 y1
-    select clear
-    load $cell
-    getcell $part child [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}] parent $x $y
-    flatten -doinplace
-    select clear
-    cellname delete $part
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc strip {x l nf k} {
     global finger_gap
@@ -198,21 +167,4 @@ via via2 [expr {$gsb_x - 0.3}] [expr {$y + 0.1}] [expr {$gsb_x + 0.3}] [expr {$y
 
 # PORTS
 
-set stub_end [expr {$height - 0.6}]
-foreach {name layer x0 y0 x1 y1} [list \
-        VDD5 m1 0 [expr {$height - $rail}] $width $height \
-        VSS m1 0 0 $width $rail \
-        SET m2 [expr {$set_x - 0.3}] $stub_end [expr {$set_x + 0.3}] $height \
-        GATE m2 $gate_x0 $stub_end $gate_x1 $height \
-        GSB m2 [expr {$gsb_x - 0.3}] $stub_end [expr {$gsb_x + 0.3}] $height \
-        DIS m2 [expr {$dis_x - 0.3}] $stub_end [expr {$dis_x + 0.3}] $height] {
-    box values $x0 $y0 $x1 $y1
-    label $name FreeSans 0.5 0 0 0 center $layer
-    port make
-}
-
-file mkdir build/layout
-cd build/layout
-save $cell
-gds write $cell
-quit -noprompt
+finish [list [list SET $set_x] [list GATE [expr {($gate_x0 + $gate_x1) / 2}] [expr {$gate_x1 - $gate_x0}]] [list GSB $gsb_x] [list DIS $dis_x]]

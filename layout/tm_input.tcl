@@ -34,19 +34,7 @@ foreach name {MS1 MS2 MT2 MH2 MH1 MT1 MNI} {
 
 # HELPERS
 
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-# Both metals are grown by 0.05 um around the via, which covers the
-# one-direction enclosure rules of via1, via2 and via3.
-proc via {type x0 y0 x1 y1} {
-    foreach metal [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $type] {
-        rect $metal [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
-    }
-    rect $type $x0 $y0 $x1 $y1
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc cut {x y} {
     via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -57,25 +45,6 @@ proc stack {x y} {
     foreach type {via2 via3} {
         via $type [expr {$x - 0.3}] [expr {$y - 0.4}] [expr {$x + 0.3}] [expr {$y + 0.4}]
     }
-}
-
-# The generator draws into a cell of its own, which is placed with the
-# centre of the anchor layer on (x, y) and then flattened.
-proc device {type params anchor x y {orient 0}} {
-    global cell
-    units internal
-    set part [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$params]
-    units microns
-    load $part
-    box values -100 -100 100 100
-    select area $anchor
-    lassign [select bbox] x0 y0 x1 y1
-    select clear
-    load $cell
-    getcell $part $orient child [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}] parent $x $y
-    flatten -doinplace
-    select clear
-    cellname delete $part
 }
 
 # Single-finger nfet standing on its ring at the given diffusion bottom,
@@ -288,21 +257,4 @@ via via1 [expr {$cdis_x - 2.0}] 0.8 $cdis_x 2.2
 
 # PORTS
 
-set stub_end [expr {$height - 0.6}]
-foreach {name layer x0 y0 x1 y1} [list \
-        VDD5 m1 0 [expr {$height - $rail}] $width $height \
-        VSS m1 0 0 $width $rail \
-        TM m2 [expr {$tm_x - 0.3}] $stub_end [expr {$tm_x + 0.3}] $height \
-        VDD18 m2 [expr {$vdd18_x - 0.3}] $stub_end [expr {$vdd18_x + 0.3}] $height \
-        DET m2 [expr {$det_x - 0.3}] $stub_end [expr {$det_x + 0.3}] $height \
-        DIS m2 [expr {$dis_x - 0.3}] $stub_end [expr {$dis_x + 0.3}] $height] {
-    box values $x0 $y0 $x1 $y1
-    label $name FreeSans 0.5 0 0 0 center $layer
-    port make
-}
-
-file mkdir build/layout
-cd build/layout
-save $cell
-gds write $cell
-quit -noprompt
+finish [list [list TM $tm_x] [list VDD18 $vdd18_x] [list DET $det_x] [list DIS $dis_x]]
