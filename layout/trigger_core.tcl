@@ -18,10 +18,7 @@ set tracks {DETN SET GSB DIS DET VDD18}
 set probes {tm_input {NTM metal4}}    ;# inner nets that the benches may probe
 set through {TM TRIG_OBS GATE}
 
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc pin {name layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
