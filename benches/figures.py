@@ -281,14 +281,14 @@ def idle(data):
 
 
 def observe_unpowered(data):
-    return {"trig_obs_peak_v": float(np.max(vector(data, "v(trig_obs)")))}
+    return {"trig_obs_peak_v": peak(data, "v(trig_obs)")}
 
 
 def trigger_delay(data):
     """From VDD5 passing 1.5 V to the clamp gate passing 2.5 V, first rise of each."""
     time = vector(data, "time")
     rail = crossings(time, vector(data, "v(vdd5)"), 1.5, "rise")
-    gate = crossings(time, vector(data, "v(gate)"), 2.5, "rise")
+    gate = crossings(time, vector(data, "v(xdut.gate)"), 2.5, "rise")
     if rail.size == 0 or gate.size == 0:
         raise MeasureError("VDD5 never passes 1.5 V or the gate never passes 2.5 V")
     return {"trigger_delay_ns": (gate[0] - rail[0]) * 1e9}

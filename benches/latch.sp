@@ -30,8 +30,8 @@ xlatch_5v5 vdd5_5v5 0 detn_5v5 set_5v5 dis_5v5 trigger_latch
 xdriver_5v5 vdd5_5v5 0 set_5v5 gate_5v5 gsb_5v5 dis_5v5 clamp_driver
 carray_5v5 gate_5v5 0 6.5p
 
-.save v(vdd5_2v2) v(detn_2v2) v(set_2v2) v(gate_2v2)
-.save v(vdd5_5v5) v(detn_5v5) v(set_5v5) v(gate_5v5)
+.save v(vdd5_2v2) v(detn_2v2) v(set_2v2)
+.save v(vdd5_5v5) v(detn_5v5) v(set_5v5)
 
 .control
 set num_threads=1

@@ -273,12 +273,12 @@ def test_trigger_delay_from_rail_to_gate():
     time = np.linspace(0, 10e-9, 10001)
     rail = np.interp(time, [0, 1e-9, 5e-9], [0, 0, 8])     # 1.5 V at 1.75 ns
     gate = np.interp(time, [0, 2e-9, 3e-9], [0, 0, 5])     # 2.5 V at 2.5 ns
-    result = figures.trigger_delay({"time": time, "v(vdd5)": rail, "v(gate)": gate})
+    result = figures.trigger_delay({"time": time, "v(vdd5)": rail, "v(xdut.gate)": gate})
     assert result["trigger_delay_ns"] == pytest.approx(0.75, abs=0.01)
 
 
 def test_trigger_delay_fails_when_the_gate_stays_low():
     time = np.linspace(0, 10e-9, 101)
-    data = {"time": time, "v(vdd5)": np.linspace(0, 8, 101), "v(gate)": np.full(101, 2.0)}
+    data = {"time": time, "v(vdd5)": np.linspace(0, 8, 101), "v(xdut.gate)": np.full(101, 2.0)}
     with pytest.raises(MeasureError):
         figures.trigger_delay(data)
