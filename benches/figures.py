@@ -298,10 +298,10 @@ def trigger_delay(data):
 LATCH_SUPPLIES = {"2v2": 2.2, "5v5": 5.5}
 
 
-def latch(data):
+def latch(data, supplies=LATCH_SUPPLIES):
     time = vector(data, "time")
     figures = {}
-    for supply, level in LATCH_SUPPLIES.items():
+    for supply, level in supplies.items():
         vdd5 = vector(data, f"v(vdd5_{supply})")
         lag = vdd5 - vector(data, f"v(detn_{supply})")
         state = vector(data, f"v(set_{supply})") - vdd5 / 2
@@ -348,14 +348,15 @@ BENCHES = {
 }
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: figures.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+def main(argv, measures=BENCHES):
+    """Print the figures of the bench named last in argv, from NAME.raw in the run folder."""
+    if len(argv) < 2 or argv[-1] not in measures:
+        print(f"usage: {argv[0]} {{{','.join(measures)}}}", file=sys.stderr)
         return 2
-    bench = argv[1]
+    bench = argv[-1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = BENCHES[bench](read_raw(os.path.join(folder, f"{bench}.raw")))
+        figures = measures[bench](read_raw(os.path.join(folder, f"{bench}.raw")))
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
