@@ -9,7 +9,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SUBCELLS := tm_input trigger_latch observe rc_detector clamp_driver
 
-.PHONY: all setup netlists layout demo test tm-early crossings plots clean
+.PHONY: all setup netlists layout demo test tm-early crossings plots model maps datasheet clean
 
 all: netlists layout
 
@@ -87,6 +87,26 @@ plots: setup netlists layout
 	for bench in hbm step; do signoff sim signoff/vdd5_clamp.toml $$bench --corner tt >/dev/null || exit 1; done
 	python3 doc/plot_curves.py
 	$(PYTHON_EXE) doc/plot_layout.py
+
+# MODEL
+# The model bench at each corner leaves its fitted parameters in its run
+# folder, where the maps read them beside the transistor points.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model: setup netlists layout
+	for corner in $(MODEL_CORNERS); do echo $$corner; done | \
+	  xargs -P 3 -I CORNER signoff sim signoff/vdd5_clamp.toml model --corner CORNER --out $(BUILD)/model/CORNER
+
+maps: model
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	python3 model/maps.py
+
+# the results table, from the values of the last signoff run (make test)
+datasheet:
+	python3 doc/datasheet_table.py
+
+# longer transistor sweeps, results and plots committed in doc/
+include sweeps/transistor_sweeps.mk sweeps/false_trigger.mk
 
 clean:
 	rm -rf $(BUILD)

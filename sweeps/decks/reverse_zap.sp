@@ -1,0 +1,18 @@
+-1 A TLP into the unpowered VDD5 rail
+
+.include $ROOT/benches/dut.inc
+.include $ROOT/benches/esd_pads.inc
+
+* -57 V open circuit behind 50 ohm
+vtlp tlp 0 pwl(0 0 10n -57 110n -57 120n 0)
+rtlp tlp VDD5 50
+.save v(tlp) i(vtlp)
+
+.control
+set num_threads=1
+set filetype=ascii
+tran 50p 200n
+write reverse_zap.raw
+.endc
+
+.end
