@@ -97,8 +97,9 @@ on the extracted core.
      - The hold stack (MH1, MH2) keeps the disable until DET reports the
        detector idle.
      - ``make tm-early``, extracted core: peak clamp current 0.33 uA at tt,
-       0.0048 uA at ss_cold, 5.6 uA at ff_hot. The supply-ramp map waits for
-       the model.
+       0.0048 uA at ss_cold, 5.6 uA at ff_hot. The supply-ramp map (note on
+       false triggering): every ramp of 10 us or longer leaves the clamp off
+       at every corner.
    * - A1
      - A decoupled or current-limited rail climbs slowly after the clamp
        releases, and the bypass opens before it is done, so the clamp
@@ -114,7 +115,11 @@ on the extracted core.
        undelayed bypass in a copy at ff_hot, the same circuit did not
        re-fire (33 nF: 2.05 us; 100 mA into 47 nF: 4.57 us, one set), so
        the case did not hold here, but the delay takes 1.7 us off the
-       limited release. A sweep from 1 nF to 1 uF was not run.
+       limited release. The sweep of 1 nF to 1 uF and of limits from 10 mA
+       to 1 A (note on transistor sweeps, extracted core) never sets the
+       latch twice. A 10 mA supply into 1 nF misses 5 us (6.46, 11.57 and
+       5.63 us), because DRV2's pull-down is gated from a rail held near
+       1 V (doc/notes/weak_supply_release.rst).
    * - A2
      - With VDD18 up and VDD5 absent, the plan's VDD5 inverter sits at 0 V,
        so TRIG_OBS reports an event.
@@ -203,17 +208,21 @@ extracted (C only) and the array schematic under its estimated loads.
 Open, known limits
 ------------------
 
-Both were measured on the first-cut schematic in the second review and were
-not run again here. No repair is made for them.
+Both were measured on the first-cut schematic in the second review, and
+again on the extracted core with the sweeps (note on transistor sweeps, note
+on false triggering). No repair is made for them.
 
 - A zap on a powered rail starts with DETN at VDD5, so INV1's NMOS is fully
   on and the latch does not set. The driver then regulates the lag and the
   clamp works as a half-latch. A 1 A TLP onto the rail held at the corner's
-  supply through 10 ohm peaked at 6.6, 7.15 and 6.9 V (tt, ss_cold, ff_hot),
-  and the clamp then held the supply near 1.4 V for about 0.8 us.
+  supply through 10 ohm peaked at 6.6, 7.15 and 6.9 V (tt, ss_cold, ff_hot)
+  on the first cut. On the extracted core, with the pulse line switched onto
+  the pin for the pulse only, it peaks at 6.97, 6.81 and 7.25 V at the end of
+  the flat top, with 0.49 to 0.52 A in the channel.
 - DRV1 trips below INV2, so on a powered rail the gate can be driven while
   the latch is unset. A 1.0 V, 2 ns glitch on 5.5 V drew 97 mA for 0.14 us
-  at ff_hot. The specification's 500 mV glitch stays below 4 uA.
+  at ff_hot on the first cut, and 70 to 72 mA on the extracted core. The
+  specification's 500 mV glitch stays below 7 uA.
 
 Corners and mismatch
 --------------------

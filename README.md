@@ -72,8 +72,11 @@ Every figure below comes from `signoff run signoff/vdd5_clamp.toml`, with
 the trigger core drawn and extracted (capacitance only) and the clamp array
 schematic under its estimated bus and gate-line loads. The latch rows come
 from a block bench of the schematic leaf cells (trigger_latch and
-clamp_driver), since the extracted core is flat. No figure comes from the
-model, which is not built. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V,
+clamp_driver), since the extracted core is flat. The rows model_peak and
+detector_tau come from the model bench, whose block decks run the extracted
+core. signoff's values.csv marks every row "schematic" because the clamp
+array is simulated from its schematic; the cells file of each run shows the
+trigger core extracted by Magic. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V,
 -40 C, high R and C) and ff_hot (5.5 V, 105 C, low R and C). Where a row runs
 at both temperature ends or over mismatch samples, the worse value is shown.
 
@@ -94,9 +97,9 @@ at both temperature ends or over mismatch samples, the worse value is shown.
 | tm_observe | at most 50 ns | 1.7 | 4.4 | 1.1 |
 | leakage | at most 2 uA | | | 0.70 |
 | quiescent | at most 5 uW | 0.021 | | |
-| model_peak | at most 5 % | | | |
+| model_peak (model against transistors, 1 A TLP peak) | at most 5 % | 0.0006 | 0.0006 | 0.0007 |
 
-model_peak is open: the model is not built (signoff/pending). The trigger
+The trigger
 core's own configuration, signoff/trigger_core.toml, passes DRC (the kit's
 KLayout deck and Magic's full rules), LVS and its one row:
 
@@ -123,6 +126,7 @@ The project adds rows of its own for cases found in review:
 | hbm8k_vdd18_late | at most 7.0 V | 5.31 | 5.44 | 5.18 |
 | tlp_vdd18_dis (1 A, VDD18 up) | at most 0.5 V | 0.20 | 0.19 | 0.20 |
 | tlp_vdd18_peak | at most 7.0 V | 4.22 | 4.33 | 4.11 |
+| detector_tau (model bench, extracted core) | 0.55 to 0.95 us | 0.73 | 0.87 | 0.60 |
 | latch_set_lag_2v2, _5v5 | at most 1.6 V | 1.31 | 1.46 | 1.12 |
 | latch_reset_lag_2v2, _5v5 | at least 0.4 V | 0.51 | 0.50 | 0.53 |
 | latch_hysteresis_2v2, _5v5 | at least 0.15 V | 0.175 | 0.188 | 0.156 |
@@ -138,11 +142,27 @@ PMOS threshold, and the glitch rows under mismatch at every corner are its
 test (doc/notes/latch_hysteresis.rst). The crossings of the specification's
 ranges (`make crossings`, schematic) are in doc/crossings.rst.
 
+## Model
+
+An error model in Python (model/clamp_model.py, described in doc/model.rst)
+treats the detector as an RC, the latch as set and reset lags that depend on
+VDD5, the driver as a delay and a gate release current, and the array as its
+I-V, around the rail equation C dV/dt = I_source - I_clamp. The command bench
+`model` (model/extract.py) takes every parameter from block decks of the
+extracted core and the array at the corner, runs the transistor TLP beside
+the model's, and prints the error in the peak with the model's own figures.
+The TLP peak agrees within 0.001 % at every corner (it is set on the flat
+top by the array's I-V), the 2 kV HBM peak within 0.4 %, and the 10 ohm
+step's on-time and release within 2 %. The model maps false triggering over
+ramp rates and glitch trains (doc/false_trigger.rst); the datasheet is
+doc/datasheet.md.
+
 The IP has no clocked logic, so the check's logic items (a bench around the
 model, the reset test in Icarus, the OpenROAD flow and a logic fault) do not
-apply. Two planted faults are caught: a hold branch gated by DET instead of
-DIS (fails fast_ramp_dis) and a missing via on R_DET's feed (fails LVS). The
-third, which must move a model figure, waits for the model.
+apply. Three planted faults are caught: a hold branch gated by DET instead
+of DIS (fails fast_ramp_dis), C_DET drawn at half its area (moves the
+model's tau to 0.31 to 0.45 us and fails detector_tau), and a missing via on
+R_DET's feed (fails LVS in signoff/trigger_core.toml).
 
 ## Running
 
@@ -161,7 +181,13 @@ and wired views into build/, `make layout` draws the trigger core into
 build/layout/, `make plots` redraws the two pictures in doc/plots,
 `make tm-early` runs the tm_early bench (TM released 0.2 us after the
 overstress ramp) at the three corners, and `make crossings` runs each block's
-shortest bench at the crossings of the specification's ranges.
+shortest bench at the crossings of the specification's ranges. `make model`
+runs the model bench at the three corners and `make maps` draws the
+false-trigger maps and the TLP comparison from it. `make transistor-sweeps`
+(rail capacitance, current-limited supply, TLP ladder, powered-rail and
+reverse zaps) and `make false-trigger-transistor` (the transistor points of
+the maps) are the longer sweeps, with results in doc/. `make datasheet`
+writes the datasheet's results table from the last `make test`.
 
 ## Files
 
@@ -173,5 +199,7 @@ shortest bench at the crossings of the specification's ranges.
 | benches/ | ngspice decks, shared bench parts, figures.py (figures from each deck's raw file) |
 | signoff/ | vdd5_clamp.toml (the IP), trigger_core.toml (the drawn core), the locked limits, the pending list |
 | crossings/ | the corner-crossing configuration, outside signoff/ so that CI leaves it out |
-| tests/ | tests of figures.py with their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, corner crossings, design notes, the plots and their scripts |
+| model/ | the error model, its command bench (extract.py) and the maps |
+| sweeps/ | configurations, decks and scripts of the longer transistor sweeps |
+| tests/ | tests of the measurements, the model and the generators, inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet, design review, model, false triggering, sweeps, corner crossings, design notes, the plots and their scripts |
