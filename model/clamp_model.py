@@ -1,8 +1,13 @@
 import json
 import math
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import figures  # noqa: E402
 
 
 class ParameterError(Exception):
@@ -16,7 +21,6 @@ LATCH_SUPPLIES = (1.5, 2.2, 3.3, 5.5)
 
 # Bench conditions shared with the transistor benches
 BENCH_RAIL = 100e-12          # rail capacitance at the pin
-GLITCH_SOURCE = 1.0           # ohm behind the powered rail
 CHANNEL_ON = 0.1              # A, on-time threshold
 CHANNEL_RELEASED = 1e-3       # A, release threshold
 
@@ -29,7 +33,7 @@ class Parameters:
     reset_lag: tuple          # VDD5 - DETN that resets it (V)
     set_supply: float         # least VDD5 at which the latch sets, DETN at VSS (V)
     release_rails: tuple      # VDD5 of each driver deck (V)
-    driver_delay: tuple       # SET to GATE at half swing, one a rail (s)
+    driver_delay: tuple       # lag past the set point to GATE at half swing, one a rail (s)
     release_delay: tuple      # SET falling to the gate leaving the rail, one a rail (s)
     release_gate: tuple       # gate voltages of the tables (V)
     release_current: tuple    # pull-down current out of the array gate, one row a rail (A)
@@ -73,8 +77,8 @@ def parameters_from_dict(raw):
     values = {key: _number(key, raw[key]) for key in SCALARS}
     values.update({key: _vector(key, raw[key]) for key in VECTORS})
     for key in TABLES:
-        if not isinstance(raw[key], list):
-            raise ParameterError(f"{key}: expected a table")
+        if not isinstance(raw[key], list) or len(raw[key]) < 2:
+            raise ParameterError(f"{key}: expected a table of at least two rows")
         values[key] = tuple(_vector(key, row) for row in raw[key])
 
     for key in ("release_rails", "release_gate", "drain_grid", "gate_grid", "rail_grid"):
@@ -153,10 +157,19 @@ def latch_point(points, rail):
 # CLAMP
 
 def _locate(grid, value):
-    """Index and fraction of value in a uniform or non-uniform increasing grid, clipped."""
+    """Index and fraction of value in an increasing grid, clipped to its ends."""
     value = min(max(value, grid[0]), grid[-1])
     index = min(int(np.searchsorted(grid, value, side="right")) - 1, len(grid) - 2)
     return index, (value - grid[index]) / (grid[index + 1] - grid[index])
+
+
+def _bilinear(table, rows, row_value, columns, column_value):
+    row, across = _locate(rows, row_value)
+    column, along = _locate(columns, column_value)
+    corner = table[row:row + 2, column:column + 2]
+    lower = corner[0, 0] + (corner[0, 1] - corner[0, 0]) * along
+    upper = corner[1, 0] + (corner[1, 1] - corner[1, 0]) * along
+    return float(lower + (upper - lower) * across)
 
 
 class Clamp:
@@ -178,31 +191,19 @@ class Clamp:
         """Array current with the gate at gate and the drain bus at rail."""
         if rail <= 0.0:
             return 0.0
-        row, across = _locate(self.gate, gate)
-        column, along = _locate(self.drain, rail)
-        corner = self.table[row:row + 2, column:column + 2]
-        lower = corner[0, 0] + (corner[0, 1] - corner[0, 0]) * along
-        upper = corner[1, 0] + (corner[1, 1] - corner[1, 0]) * along
-        return float(lower + (upper - lower) * across)
+        return _bilinear(self.table, self.gate, gate, self.drain, rail)
 
     def on_current(self, rail):
         """Array current with the gate at the rail."""
         return float(np.interp(rail, self.rail_grid, self.rail_current))
 
-    def _release(self, table, rail, gate):
-        row, across = _locate(self.rails, rail)
-        column, along = _locate(self.release_gate, gate)
-        corner = table[row:row + 2, column:column + 2]
-        lower = corner[0, 0] + (corner[0, 1] - corner[0, 0]) * along
-        upper = corner[1, 0] + (corner[1, 1] - corner[1, 0]) * along
-        return float(lower + (upper - lower) * across)
-
     def gate_capacitance(self, rail, gate):
-        return self._release(self.capacitance_table, rail, gate)
+        return _bilinear(self.capacitance_table, self.rails, rail, self.release_gate, gate)
 
     def gate_slew(self, rail, gate):
         """Fall rate of the gate on its pull-down once the latch has reset (V/s)."""
-        return self._release(self.release_table, rail, gate) / self.gate_capacitance(rail, gate)
+        current = _bilinear(self.release_table, self.rails, rail, self.release_gate, gate)
+        return current / self.gate_capacitance(rail, gate)
 
     def driver_delay(self, rail):
         return float(np.interp(rail, self.rails, self.p.driver_delay))
@@ -239,23 +240,6 @@ class Thevenin:
     def current_function(self, time, step):
         open_circuit = self.open_circuit(time)
         return lambda rail: (open_circuit - rail) / self.resistance
-
-    def advance(self, time, step, rail):
-        pass
-
-
-class LimitedSupply:
-    """A supply that gives its limit until the rail is within 50 mV of its set point."""
-
-    def __init__(self, setpoint, limit, edge=10e-9):
-        self.setpoint, self.limit, self.edge = setpoint, limit, edge
-
-    def start(self):
-        pass
-
-    def current_function(self, time, step):
-        scale = self.limit * min(1.0, time / self.edge)
-        return lambda rail: scale * min(1.0, max(0.0, (self.setpoint - rail) / 0.05))
 
     def advance(self, time, step, rail):
         pass
@@ -323,7 +307,7 @@ def _solve_rail(balance, low, high):
     return 0.5 * (low + high)
 
 
-def simulate(parameters, source, duration, step, rail_capacitance=BENCH_RAIL, rail_start=0.0, detn_start=None):
+def simulate(parameters, source, duration, step, rail_capacitance=BENCH_RAIL):
     """Integrate C dV/dt = I_source - I_clamp with the detector, latch and driver in the loop.
 
     The gate follows the rail while the latch is set (after the driver's
@@ -341,8 +325,6 @@ def simulate(parameters, source, duration, step, rail_capacitance=BENCH_RAIL, ra
     gate = np.zeros(count)
     channel = np.zeros(count)
 
-    rail[0] = rail_start
-    detn[0] = rail_start if detn_start is None else detn_start
     latched, bypass, set_count = False, False, 0
     set_time = reset_time = None
     source.start()
@@ -411,21 +393,6 @@ def peak_rail(parameters, source, duration=200e-9, step=50e-12):
     return float(np.max(simulate(parameters, source, duration, step).rail))
 
 
-def first_stretch(time, signal, level):
-    above = np.flatnonzero(signal > level)
-    if above.size == 0:
-        return 0.0
-    start = above[0]
-    below = np.flatnonzero(signal[start:] <= level)
-    end = start + below[0] if below.size else len(signal) - 1
-    return float(time[end] - time[start])
-
-
-def last_above(time, signal, level):
-    above = np.flatnonzero(signal > level)
-    return float(time[above[-1]]) if above.size else 0.0
-
-
 def hbm_level(parameters, limit=7.0, lowest=500.0, highest=16000.0):
     """Least HBM voltage whose VDD5 peak reaches limit (bisection), or None above highest."""
     def peak(volts):
@@ -448,9 +415,10 @@ def hbm_level(parameters, limit=7.0, lowest=500.0, highest=16000.0):
 def step_response(parameters, duration=12e-6, step=2e-9):
     """On-time (channel above 100 mA) and release (last instant above 1 mA) of the 10 ohm step."""
     response = simulate(parameters, step_source(), duration, step)
+    release = figures.last_above(response.time, response.channel, CHANNEL_RELEASED)
     return {
-        "on_time": first_stretch(response.time, response.channel, CHANNEL_ON),
-        "release": last_above(response.time, response.channel, CHANNEL_RELEASED),
+        "on_time": figures.first_stretch_above(response.time, response.channel, CHANNEL_ON),
+        "release": 0.0 if release is None else float(release),
         "sets": response.sets,
     }
 

@@ -111,15 +111,6 @@ def test_peak_rail_takes_the_higher_pulse_in_either_order(first, second):
         max(first, second) / 2, rel=1e-3)
 
 
-def test_stretch_and_last_above():
-    time = np.arange(10.0)
-    signal = np.array([0, 0, 2, 2, 2, 0, 0, 2, 0, 0.0])
-    assert model.first_stretch(time, signal, 1.0) == 3.0
-    assert model.last_above(time, signal, 1.0) == 7.0
-    assert model.first_stretch(time, np.zeros(10), 1.0) == 0.0
-    assert model.last_above(time, np.zeros(10), 1.0) == 0.0
-
-
 def test_slowest_firing_ramp_meets_the_closed_form():
     # constant set lag of 1 V: fires while slope * tau * (1 - exp(-T/tau)) > 1 at T
     tau = 1e-6
@@ -167,6 +158,7 @@ def test_parameters_round_trip(tmp_path):
     lambda raw: raw.update(set_lag=[1.0]),
     lambda raw: raw.update(drain_grid=raw["drain_grid"][::-1]),
     lambda raw: raw["array_current"].pop(),
+    lambda raw: raw.update(release_current=[]),
     lambda raw: raw.update(gate_capacitance=[[0.0, 0.0], [0.0, 0.0]]),
 ])
 def test_bad_parameters_fail(change, tmp_path):
