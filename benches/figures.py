@@ -349,11 +349,11 @@ BENCHES = {
 
 
 def main(argv, measures=BENCHES):
-    """Print the figures of the bench named last in argv, from NAME.raw in the run folder."""
-    if len(argv) < 2 or argv[-1] not in measures:
+    """Print the figures of the bench named by argv[1], from NAME.raw in the run folder."""
+    if len(argv) != 2 or argv[1] not in measures:
         print(f"usage: {argv[0]} {{{','.join(measures)}}}", file=sys.stderr)
         return 2
-    bench = argv[-1]
+    bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = measures[bench](read_raw(os.path.join(folder, f"{bench}.raw")))

@@ -13,6 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from figures import MeasureError, channel_current, count_sets, read_raw, vector  # noqa: E402
+from transistor_sweeps import si_value as seconds  # noqa: E402
 
 CONFIG = "sweeps/false_trigger.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -31,13 +32,6 @@ PULSES = 5
 TAIL = 10e-6
 
 COLUMNS = ["kind", "corner", "ramp_time_s", "amplitude_v", "period_s", "sets", "fire_vdd5_v", "peak_channel_a", "status"]
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def seconds(text):
-    if text and text[-1] in SUFFIXES:
-        return float(text[:-1]) * SUFFIXES[text[-1]]
-    return float(text)
 
 
 # POINTS

@@ -505,7 +505,7 @@ def run_all():
 
 def main(argv):
     if len(argv) == 3 and argv[1] == "figures":
-        return figures.main(argv, MEASURES)
+        return figures.main([f"{SCRIPT} figures", argv[2]], MEASURES)
     if len(argv) == 2 and argv[1] == "plots":
         draw(read_table())
         return 0

@@ -121,14 +121,6 @@ def test_points_and_windows():
     assert runs.window({"kind": "train", "at": {"amplitude": "1.0", "period": "10u"}}) == pytest.approx(90e-6)
 
 
-def test_seconds_reads_suffixes():
-    assert runs.seconds("300n") == pytest.approx(3e-7)
-    assert runs.seconds("100u") == pytest.approx(1e-4)
-    assert runs.seconds("0.5") == 0.5
-    with pytest.raises(ValueError):
-        runs.seconds("1x")
-
-
 def test_table_keeps_failed_points(tmp_path):
     results = [
         {"kind": "ramp", "corner": "tt", "at": {"ramp_time": "50n"}, "sets": 1, "fire_vdd5_v": 1.31,
