@@ -9,6 +9,25 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SUBCELLS := tm_input trigger_latch observe rc_detector clamp_driver
 
+# PDK CHECK
+# A wrong PDK_ROOT stops make before the first recipe, since the tools would
+# otherwise fail later with messages that do not name it.
+PDK_FREE_GOALS := setup datasheet clean
+ifneq ($(filter-out $(PDK_FREE_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/.),)
+$(error PDK_ROOT is '$(PDK_ROOT)', and '$(PDK_ROOT)/sky130A' does not exist. Set PDK_ROOT to the folder that holds sky130A)
+endif
+endif
+
+# PYTHON
+# Debian's python3 is externally managed, so the packages go into a virtual
+# environment. It sees the system's site packages, which hold numpy and the
+# KLayout module. signoff starts the bench scripts as python3, so the
+# environment's bin comes first on PATH for every recipe.
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 .PHONY: all setup netlists layout demo test tm-early crossings plots model maps datasheet clean
 
 all: netlists layout
@@ -55,20 +74,33 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 $(BUILD)/layout/trigger_core.gds: $(SUBCELLS:%=$(BUILD)/layout/%.gds)
 
-setup:
-	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+setup: $(VENV)/requirements.txt
+
+$(PYTHON):
+	@python3 -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "Python 3.11 or later is needed, $$(command -v python3) is $$(python3 -V)"; exit 1; }
+	python3 -m venv --system-site-packages $(VENV)
+
+$(VENV)/requirements.txt: requirements.txt | $(PYTHON)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r $<
+	cp $< $@
 
 # HBM and TLP peaks at the typical corner
 demo: setup netlists layout
 	for bench in hbm tlp; do signoff sim signoff/vdd5_clamp.toml $$bench --corner tt || exit 1; done
 
 test: setup netlists layout
-	python3 -m pytest -q tests
-	for config in $(RUNS); do signoff run $$config || exit 1; done
+	$(PYTHON) -m pytest -q tests
+	for config in $(RUNS); do \
+	  signoff run $$config || { echo "failed: signoff run $$config"; exit 1; }; \
+	  echo "done: signoff run $$config"; \
+	done
 
 # no row uses tm_early, so signoff run leaves it out
 tm-early: setup netlists layout
-	for corner in tt ss_cold ff_hot; do signoff sim signoff/vdd5_clamp.toml tm_early --corner $$corner || exit 1; done
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/vdd5_clamp.toml tm_early --corner $$corner || { echo "tm-early: $$corner failed"; exit 1; }; \
+	  echo "tm-early: $$corner ok"; \
+	done
 
 # The configuration lies outside signoff/, so CI leaves these runs out. A
 # failed run fails the target once all the others have finished.
@@ -77,15 +109,15 @@ CROSSING_BENCHES := hbm tlp glitch step tm fast_ramp obs_unpowered idle
 
 crossings: setup netlists
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
-	  xargs -n 2 -P 4 sh -c 'signoff sim crossings/vdd5_clamp_crossings.toml $$0 --corner $$1 --out $(BUILD)/crossings/$$0/$$1'
+	  xargs -n 2 -P 4 sh -c 'if signoff sim crossings/vdd5_clamp_crossings.toml $$0 --corner $$1 --out $(BUILD)/crossings/$$0/$$1; \
+	    then echo "crossings: $$0 $$1 ok"; else echo "crossings: $$0 $$1 failed"; exit 1; fi'
 
 # doc/plots/main_curves.png and trigger_core_layout.png are written here
 PYTHON_EXE ?= python3
 
 plots: setup netlists layout
-	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	for bench in hbm step; do signoff sim signoff/vdd5_clamp.toml $$bench --corner tt >/dev/null || exit 1; done
-	python3 doc/plot_curves.py
+	$(PYTHON) doc/plot_curves.py
 	$(PYTHON_EXE) doc/plot_layout.py
 
 # MODEL
@@ -95,15 +127,15 @@ MODEL_CORNERS := tt ss_cold ff_hot
 
 model: setup netlists layout
 	for corner in $(MODEL_CORNERS); do echo $$corner; done | \
-	  xargs -P 3 -I CORNER signoff sim signoff/vdd5_clamp.toml model --corner CORNER --out $(BUILD)/model/CORNER
+	  xargs -n 1 -P 3 sh -c 'if signoff sim signoff/vdd5_clamp.toml model --corner $$0 --out $(BUILD)/model/$$0; \
+	    then echo "model: $$0 ok"; else echo "model: $$0 failed"; exit 1; fi'
 
 maps: model
-	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
-	python3 model/maps.py
+	$(PYTHON) model/maps.py
 
 # the results table, from the values of the last signoff run (make test)
-datasheet:
-	python3 doc/datasheet_table.py
+datasheet: setup
+	$(PYTHON) doc/datasheet_table.py
 
 # longer transistor sweeps, results and plots committed in doc/
 include sweeps/transistor_sweeps.mk sweeps/false_trigger.mk

@@ -11,37 +11,93 @@ class MeasureError(Exception):
 
 # RAW FILE
 
+class Vectors(dict):
+    """Vectors of one raw file, which names its file when a vector is missing."""
+
+    def __init__(self, path, vectors):
+        super().__init__(vectors)
+        self.path = path
+
+
+def header_count(path, header, key):
+    if key not in header:
+        raise MeasureError(f"{path}: header has no '{key}' line")
+    text = header[key]
+    try:
+        count = int(text)
+    except ValueError:
+        raise MeasureError(f"{path}: garbled header line '{key}: {text}', the count is not a whole number")
+    if count < 1:
+        raise MeasureError(f"{path}: header line '{key}: {text}' gives no entries")
+    return count
+
+
+def is_variable_line(line):
+    fields = line.split()
+    return len(fields) >= 3 and fields[0].isdigit()
+
+
+def read_variables(path, lines, first, count):
+    """The names of the variable list that starts at lines[first]."""
+    names = []
+    for index in range(count):
+        number = first + index
+        if number >= len(lines):
+            raise MeasureError(f"{path}: header cut short, the file ends after {index} of {count} variables")
+        line = lines[number]
+        if not is_variable_line(line) and ":" in line:
+            raise MeasureError(f"{path}: garbled variable count, 'No. Variables: {count}' "
+                               f"but the list holds {index} variables")
+        if not is_variable_line(line) or line.split()[0] != str(index):
+            raise MeasureError(f"{path}: bad variable line {number + 1} ('{line.strip()}'), expected variable {index}")
+        names.append(line.split()[1].lower())
+
+    following = first + count
+    if following < len(lines) and is_variable_line(lines[following]):
+        raise MeasureError(f"{path}: garbled variable count, 'No. Variables: {count}' "
+                           f"but the list goes on at line {following + 1}")
+    return names
+
+
 def read_raw(path):
     """Read an ngspice ASCII raw file into a dict of lower-case vector names."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
+        with open(path, "rb") as handle:
+            content = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}")
 
+    # Decode bytes that are not ASCII as replacement characters rather than
+    # failing, so that the header of a binary raw file can still be read and
+    # named, and a stray byte among the values is refused as a garbled value.
+    lines = content.decode("ascii", errors="replace").splitlines()
+
     header = {}
-    names = []
+    names = None
     row = 0
-    while row < len(lines) and lines[row].strip() != "Values:":
+    while True:
+        if row >= len(lines):
+            raise MeasureError(f"{path}: header cut short, the file ends before the Values section")
         line = lines[row]
+        if line.strip() == "Values:":
+            break
+        if line.strip() == "Binary:":
+            raise MeasureError(f"{path}: binary raw file (Binary: section), only ASCII raw files are read "
+                               "(set filetype=ascii in the deck)")
         if line.startswith("Variables:"):
-            count = int(header.get("No. Variables", "0"))
-            for offset in range(1, count + 1):
-                fields = lines[row + offset].split()
-                if len(fields) < 3 or fields[0] != str(offset - 1):
-                    raise MeasureError(f"{path}: bad variable line {row + offset + 1}")
-                names.append(fields[1].lower())
+            count = header_count(path, header, "No. Variables")
+            names = read_variables(path, lines, row + 1, count)
             row += count
         elif ":" in line:
             key, value = line.split(":", 1)
             header[key.strip()] = value.strip()
         row += 1
-    if row >= len(lines) or not names:
-        raise MeasureError(f"{path}: no Values section")
+    if names is None:
+        raise MeasureError(f"{path}: header has no Variables section before the Values section")
     if "complex" in header.get("Flags", ""):
         raise MeasureError(f"{path}: complex data")
 
-    points = int(header.get("No. Points", "-1"))
+    points = header_count(path, header, "No. Points")
     tokens = " ".join(lines[row + 1:]).split()
     stride = len(names) + 1
     if points < 2 or len(tokens) != points * stride:
@@ -55,7 +111,7 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: value that is not finite")
 
-    data = {name: table[:, column + 1] for column, name in enumerate(names)}
+    data = Vectors(path, {name: table[:, column + 1] for column, name in enumerate(names)})
     if "time" not in data or np.any(np.diff(data["time"]) < 0):
         raise MeasureError(f"{path}: no increasing time vector")
     return data
@@ -65,7 +121,8 @@ def vector(data, name):
     try:
         return data[name.lower()]
     except KeyError:
-        raise MeasureError(f"vector {name} is missing")
+        where = f"{data.path}: " if isinstance(data, Vectors) else ""
+        raise MeasureError(f"{where}vector {name} is missing")
 
 
 # ngspice writes a saved device current as i(@m...[id])
@@ -350,10 +407,15 @@ BENCHES = {
 
 def main(argv, measures=BENCHES):
     """Print the figures of the bench named by argv[1], from NAME.raw in the run folder."""
-    if len(argv) != 2 or argv[1] not in measures:
-        print(f"usage: {argv[0]} {{{','.join(measures)}}}", file=sys.stderr)
+    usage = f"usage: {argv[0]} {{{','.join(measures)}}}"
+    if len(argv) != 2:
+        print(usage, file=sys.stderr)
         return 2
     bench = argv[1]
+    if bench not in measures:
+        print(f"{argv[0]}: unknown bench '{bench}', the known benches are {', '.join(measures)}", file=sys.stderr)
+        print(usage, file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = measures[bench](read_raw(os.path.join(folder, f"{bench}.raw")))

@@ -65,6 +65,8 @@ def read_values(path):
     try:
         with open(path, newline="") as handle:
             lines = list(csv.reader(handle))
+    except FileNotFoundError:
+        raise TableError(f"cannot read {path}: no such file, run `make test` to write it")
     except OSError as error:
         raise TableError(f"cannot read {path}: {error}")
     if not lines or lines[0] != HEADER:
@@ -162,7 +164,7 @@ def table_line(row, entries, temperatures):
 def build_table(values, temperatures, rows):
     missing = [row["name"] for row in rows if not values.get(row["name"])]
     if missing:
-        raise TableError(f"no values for row(s): {', '.join(missing)}")
+        raise TableError(f"no values for {len(missing)} row(s) of the configuration: {', '.join(missing)}")
     unknown = sorted(set(values) - {row["name"] for row in rows})
     if unknown:
         raise TableError(f"values for row(s) not in the configuration: {', '.join(unknown)}")

@@ -86,8 +86,9 @@ def test_limit_with_both_bounds():
 @pytest.mark.parametrize("case, message", [
     ("datasheet_short_line.csv", "columns"),
     ("datasheet_bad_value.csv", "not a number"),
-    ("datasheet_missing_row.csv", "no values for row(s): leakage"),
-    ("absent.csv", "cannot read"),
+    ("datasheet_missing_row.csv", "no values for 1 row(s) of the configuration: leakage"),
+    ("datasheet_peak_only.csv", "no values for 4 row(s) of the configuration: current, settle, stretch_peak, leakage"),
+    ("absent.csv", "no such file, run `make test` to write it"),
 ])
 def test_bad_values_fail_and_leave_the_datasheet(datasheet, case, message):
     before = datasheet.read_text()
@@ -119,3 +120,11 @@ def test_values_of_an_unknown_row_fail(tmp_path, datasheet):
     result = run(values, datasheet)
     assert result.returncode != 0
     assert "quiescent" in result.stderr
+
+
+def test_missing_values_point_to_make_test(tmp_path, datasheet):
+    values = tmp_path / "build" / "signoff" / "vdd5_clamp" / "spec" / "values.csv"
+    result = run(values, datasheet)
+    assert result.returncode == 1
+    assert result.stderr == f"datasheet_table.py: cannot read {values}: no such file, run `make test` to write it\n"
+    assert result.stdout == ""

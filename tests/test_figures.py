@@ -1,4 +1,6 @@
 import os
+import shutil
+import struct
 import subprocess
 import sys
 
@@ -14,8 +16,6 @@ from figures import MeasureError  # noqa: E402
 from signals import pulse, units  # noqa: E402
 
 
-
-
 # RAW FILE
 
 def test_raw_reads_names_and_values():
@@ -25,10 +25,44 @@ def test_raw_reads_names_and_values():
     assert data["i(vvdd5)"][2] == -1e-6
 
 
-@pytest.mark.parametrize("name", ["garbled_value.txt", "cut_short.txt", "wrong_count.txt", "absent.txt"])
-def test_raw_refuses_bad_files(name):
-    with pytest.raises(MeasureError):
-        figures.read_raw(os.path.join(CASES, name))
+@pytest.mark.parametrize("name, fault", [
+    ("garbled_value.txt", "unreadable value"),
+    ("cut_short.txt", "expected 3 points of 3 vectors, found 6 values"),
+    ("wrong_count.txt", "expected 4 points of 3 vectors, found 12 values"),
+    ("header_cut_short.txt", "header cut short, the file ends before the Values section"),
+    ("variables_cut_short.txt", "header cut short, the file ends after 2 of 3 variables"),
+    ("binary_header.txt", "binary raw file"),
+    ("garbled_variable_count.txt", "garbled header line 'No. Variables: x'"),
+    ("variable_count_too_large.txt", "garbled variable count, 'No. Variables: 4' but the list holds 3 variables"),
+    ("variable_count_too_small.txt", "garbled variable count, 'No. Variables: 2' but the list goes on"),
+    ("absent.txt", "cannot read"),
+])
+def test_raw_refuses_bad_files(name, fault):
+    path = os.path.join(CASES, name)
+    with pytest.raises(MeasureError) as caught:
+        figures.read_raw(path)
+    assert path in str(caught.value)
+    assert fault in str(caught.value)
+
+
+# ngspice's default binary format: the header, then doubles, many of them not ASCII
+def test_raw_refuses_binary_values(tmp_path):
+    path = tmp_path / "hbm.raw"
+    header = open(os.path.join(CASES, "binary_header.txt"), "rb").read()
+    path.write_bytes(header + struct.pack("<9d", 0.0, 0.0, 0.0, 1e-6, 5.0, -2e-6, 2e-6, 5.5, -1e-6) + b"\xff\xfe")
+    with pytest.raises(MeasureError) as caught:
+        figures.read_raw(path)
+    assert str(path) in str(caught.value)
+    assert "binary raw file" in str(caught.value)
+
+
+def test_missing_vector_names_the_raw_file():
+    path = os.path.join(CASES, "three_points.txt")
+    data = figures.read_raw(path)
+    with pytest.raises(MeasureError) as caught:
+        figures.vector(data, "v(xdut.xcore.dis)")
+    assert str(caught.value) == f"{path}: vector v(xdut.xcore.dis) is missing"
+    assert figures.vector(data, "V(VDD5)")[2] == 5.5
 
 
 def test_missing_vector_fails():
@@ -50,6 +84,26 @@ def test_main_fails_without_raw(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_main_names_an_unknown_bench():
+    script = os.path.join(ROOT, "benches", "figures.py")
+    result = subprocess.run([sys.executable, script, "hbm2k"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "unknown bench 'hbm2k'" in result.stderr
+    assert "the known benches are hbm, tlp, " in result.stderr
+    assert all(name in result.stderr for name in figures.BENCHES)
+    assert result.stdout == ""
+
+
+def test_main_reports_a_bad_raw_file(tmp_path):
+    shutil.copy(os.path.join(CASES, "variables_cut_short.txt"), tmp_path / "hbm.raw")
+    script = os.path.join(ROOT, "benches", "figures.py")
+    result = subprocess.run([sys.executable, script, "hbm"], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr == f"hbm: {tmp_path / 'hbm.raw'}: header cut short, the file ends after 2 of 3 variables\n"
+    assert result.stdout == ""
 
 
 # SIGNALS

@@ -164,6 +164,32 @@ of DIS (fails fast_ramp_dis), C_DET drawn at half its area (moves the
 model's tau to 0.31 to 0.45 us and fails detector_tau), and a missing via on
 R_DET's feed (fails LVS in signoff/trigger_core.toml).
 
+## Requirements
+
+The flow runs on a Linux machine with these tools on PATH:
+
+| Tool | Use |
+|---|---|
+| signoff | sign-off runs, where only a run whose last line is SIGNOFF PASS is signed off |
+| ngspice | every bench |
+| xschem | leaf cell netlists |
+| Magic | trigger core layout and extraction |
+| netgen | LVS |
+| KLayout | DRC, and its Python module for the layout picture |
+
+The sky130A PDK must be installed under $PDK_ROOT (/opt/pdk by default).
+Every target that needs the PDK stops at once, naming the path, when
+$PDK_ROOT/sky130A is missing.
+
+Python 3.11 or later is needed. The system python3 is used only to create
+the virtual environment build/venv (`make setup`, which on Debian needs the
+python3-venv package). The environment sees the system's site packages, so
+numpy and the KLayout module come from the system, and requirements.txt is
+installed into it. Every Python step of the Makefile runs from build/venv,
+and so do the figure scripts that signoff starts as `python3`. The layout
+picture is drawn by $PYTHON_EXE (python3 by default), which must import the
+KLayout module.
+
 ## Running
 
 The project needs `signoff`, the sign-off command installed on the machine:
