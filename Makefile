@@ -1,13 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
-LEAVES := rc_detector trigger_latch clamp_driver observe tm_input clamp_unit
+LEAVES := rc_detector trigger_latch hold_timer clamp_driver observe tm_input clamp_unit
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SUBCELLS := tm_input trigger_latch observe rc_detector clamp_driver
+SUBCELLS := tm_input trigger_latch observe rc_detector hold_timer clamp_driver
 
 # PDK CHECK
 # A wrong PDK_ROOT stops make before the first recipe, since the tools would
@@ -28,17 +28,20 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup netlists layout demo test tm-early crossings plots model maps datasheet clean
+.PHONY: all setup netlists layout demo test printed tm-early crossings plots model maps datasheet clean
 
 all: netlists layout
 
 netlists: $(NETLISTS) $(BUILD)/clamp_channel.inc $(BUILD)/spice/trigger_core.spice $(BUILD)/spice/trigger_core_wired.spice
 
-# the benches save the drain current of every array device
+# The benches save the channel, substrate, GIDL and drain junction currents
+# of every array device.
 $(BUILD)/clamp_channel.inc: spice/clamp_array.spice
 	@mkdir -p $(@D)
-	sed -n 's/^xu\([0-9]*\) .*clamp_unit$$/.save @m.xdut.xarray.xu\1.xm1.msky130_fd_pr__nfet_g5v0d10v5[id]/p' $< >$@
-	test $$(wc -l <$@) -eq 26
+	for part in id isub igidl ibd; do \
+	  sed -n "s/^xu\([0-9]*\) .*clamp_unit$$/.save @m.xdut.xarray.xu\1.xm1.msky130_fd_pr__nfet_g5v0d10v5[$$part]/p" $<; \
+	done >$@
+	test $$(wc -l <$@) -eq 104
 
 # xschem exits 1 at random when HOME has no .xschem, and when many start at once
 $(BUILD)/xschem/%.spice: xschem/%.sch
@@ -94,6 +97,16 @@ test: setup netlists layout
 	  signoff run $$config || { echo "failed: signoff run $$config"; exit 1; }; \
 	  echo "done: signoff run $$config"; \
 	done
+
+# Benches with figures and no row: the decision of latch and driver on a
+# powered rail, and the 1.5 V step and train. Each run prints its line, and
+# the README records them.
+PRINTED := decision glitch15
+
+printed: setup netlists layout
+	for bench in $(PRINTED); do for corner in tt ss_cold ff_hot; do echo $$bench $$corner; done; done | \
+	  xargs -n 2 -P 6 sh -c 'out=$$(signoff sim signoff/vdd5_clamp.toml $$0 --corner $$1 --out $(BUILD)/printed/$$0/$$1 2>&1) && \
+	    echo "$$out" | grep "^$$0 $$1:" || { echo "$$out"; echo "printed: $$0 $$1 failed"; exit 1; }'
 
 # no row uses tm_early, so signoff run leaves it out
 tm-early: setup netlists layout

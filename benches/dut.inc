@@ -12,5 +12,5 @@ crail VDD5 0 100p
 xlogic TRIG_OBS 0 0 VDD18 VDD18 logic_in sky130_fd_sc_hd__inv_1
 cobswire TRIG_OBS 0 50f
 
-.save v(VDD5) v(VDD18) v(TRIG_OBS) v(xdut.xcore.SET) v(xdut.xcore.DIS)
+.save v(VDD5) v(VDD18) v(TRIG_OBS) v(xdut.xcore.SET) v(xdut.xcore.SD) v(xdut.xcore.DIS)
 .save v(xdut.gate)

@@ -117,6 +117,15 @@ def read_raw(path):
     return data
 
 
+def probe(data, names):
+    """The first of names that the raw file holds: an inner net is named one
+    way in the extracted core and another in the schematic."""
+    for name in names:
+        if name.lower() in data:
+            return data[name.lower()]
+    return vector(data, names[0])
+
+
 def vector(data, name):
     try:
         return data[name.lower()]
@@ -125,17 +134,36 @@ def vector(data, name):
         raise MeasureError(f"{where}vector {name} is missing")
 
 
-# ngspice writes a saved device current as i(@m...[id])
-CHANNEL = re.compile(r"^i\(@m\.xdut\.xarray\.xu(\d+)\.xm1\.msky130_fd_pr__nfet_g5v0d10v5\[id\]\)$")
+# ngspice writes a saved device current as i(@m...[PART])
+UNIT_CURRENT = re.compile(r"^i\(@m\.xdut\.xarray\.xu(\d+)\.xm1\.msky130_fd_pr__nfet_g5v0d10v5\[(\w+)\]\)$")
 UNITS = 26
+
+
+def unit_sum(data, part):
+    """Sum over the array's own devices of one BSIM4 current (id, isub, igidl or ibd)."""
+    found = {}
+    for name in data:
+        match = UNIT_CURRENT.match(name)
+        if match and match.group(2) == part:
+            found[int(match.group(1))] = name
+    units = sorted(found)
+    if units != list(range(1, UNITS + 1)):
+        raise MeasureError(f"expected the {part} currents of units 1 to {UNITS}, found {units}")
+    return sum(data[name] for name in found.values())
 
 
 def channel_current(data):
     """Sum of the drain currents of the array's own devices."""
-    units = sorted(int(match.group(1)) for match in map(CHANNEL.match, data) if match)
-    if units != list(range(1, UNITS + 1)):
-        raise MeasureError(f"expected the drain currents of units 1 to {UNITS}, found {units}")
-    return sum(data[name] for name in data if CHANNEL.match(name))
+    return unit_sum(data, "id")
+
+
+def clamp_current(data):
+    """All that the array takes from VDD5 under forward drain bias, displacement excluded.
+
+    BSIM4 keeps the impact-ionisation current (isub) and GIDL out of id, and
+    the drain junction current ibd flows from the body into the drain.
+    """
+    return unit_sum(data, "id") + unit_sum(data, "isub") + unit_sum(data, "igidl") - unit_sum(data, "ibd")
 
 
 # SIGNALS
@@ -241,6 +269,19 @@ def latch_set(data):
     return int(vector(data, "v(xdut.xcore.set)")[-1] > vdd5[-1] / 2)
 
 
+def latch_sets(data, start=0.0, end=np.inf):
+    """Latch decisions between start and end: SD rising above a fifth of VDD5.
+
+    SD enables the driver and starts the hold. A decision cut short by the
+    clamp pulling the rail down can leave SD well below half the rail while
+    MN2E and MTS already conduct, so the count takes the lower level.
+    """
+    time = vector(data, "time")
+    window = (time >= start) & (time < end)
+    difference = vector(data, "v(xdut.xcore.sd)") - vector(data, "v(vdd5)") / 5
+    return count_sets(difference[window], 0.1)
+
+
 def peak(data, name):
     return float(np.max(vector(data, name)))
 
@@ -274,13 +315,12 @@ def tlp(data):
 
 def step(data):
     time = vector(data, "time")
-    channel = channel_current(data)
-    release = last_above(time, channel, 1e-3)
-    difference = vector(data, "v(xdut.xcore.set)") - vector(data, "v(vdd5)") / 2
+    current = clamp_current(data)
+    release = last_above(time, current, 1e-3)
     return {
-        "on_time_ns": first_stretch_above(time, channel, 0.1) * 1e9,
+        "on_time_ns": first_stretch_above(time, current, 0.1) * 1e9,
         "release_us": 0.0 if release is None else release * 1e6,
-        "sets": count_sets(difference, 0.1),
+        "sets": latch_sets(data),
     }
 
 
@@ -288,7 +328,7 @@ def fast_ramp(data):
     time = vector(data, "time")
     return {
         "dis_peak_v": peak(data, "v(xdut.xcore.dis)"),
-        "on_time_ns": first_stretch_above(time, channel_current(data), 0.1) * 1e9,
+        "on_time_ns": first_stretch_above(time, clamp_current(data), 0.1) * 1e9,
     }
 
 
@@ -299,15 +339,53 @@ def ramp(data):
     }
 
 
-def glitch(data):
+def glitch(data, level=5.75):
+    """Figures after the rail passes level on its way from 5.5 V to the glitch."""
     time = vector(data, "time")
-    start = first_reach(time, vector(data, "v(vdd5)"), 5.75)
-    settle = last_above(time, channel_current(data), 1e-3, start)
+    start = first_reach(time, vector(data, "v(vdd5)"), level)
+    current = clamp_current(data)
+    settle = last_above(time, current, 1e-3, start)
     after = time >= start
     return {
         "latch_set": latch_set(data),
+        "sets": latch_sets(data, start),
         "settle_ns": 0.0 if settle is None else (settle - start) * 1e9,
         "set_peak_v": float(np.max(vector(data, "v(xdut.xcore.set)")[after])),
+        "clamp_peak_ma": float(np.max(current[after])) * 1e3,
+    }
+
+
+def glitch_large(data):
+    return glitch(data, 6.0)
+
+
+def glitch_train(data):
+    """A 1.5 V step on 5.5 V, then back, then a 1.5 V train of 1 us period.
+
+    The step is the first time the rail passes 6.25 V, the train starts at
+    its first pass after the rail has been back under 5.75 V for 1 us.
+    """
+    time = vector(data, "time")
+    vdd5 = vector(data, "v(vdd5)")
+    current = clamp_current(data)
+    rises = crossings(time, vdd5, 6.25, "rise")
+    falls = crossings(time, vdd5, 5.75, "fall")
+    if rises.size < 2 or falls.size < 1:
+        raise MeasureError("expected a step and a train above 6.25 V")
+    step_start = rises[0]
+    later = falls[falls > step_start]
+    if later.size == 0:
+        raise MeasureError("the rail never comes back from the step")
+    train = rises[rises > later[0] + 1e-6]
+    if train.size == 0:
+        raise MeasureError("no train after the step")
+    train_start = train[0]
+    settle = last_above(time[time < train_start], current[time < train_start], 1e-3, step_start)
+    return {
+        "step_sets": latch_sets(data, step_start, train_start),
+        "step_settle_ns": 0.0 if settle is None else (settle - step_start) * 1e9,
+        "train_sets": latch_sets(data, train_start),
+        "train_mean_ma": window_mean(time, current, train_start, time[-1]) * 1e3,
     }
 
 
@@ -315,7 +393,7 @@ def test_mode(data):
     time = vector(data, "time")
     vdd5 = vector(data, "v(vdd5)")
     start = first_reach(time, vdd5, 3.0)
-    detector = vector(data, "v(xdut.xcore.det)") - vdd5 / 2
+    detector = probe(data, ["v(xdut.xcore.xobserve_rep)", "v(xdut.xcore.xobserve.rep)"]) - vdd5 / 2
     observe = vector(data, "v(trig_obs)") - vector(data, "v(vdd18)") / 2
     return {
         "clamp_peak_ua": float(np.max(channel_current(data))) * 1e6,
@@ -351,6 +429,117 @@ def trigger_delay(data):
     return {"trigger_delay_ns": (gate[0] - rail[0]) * 1e9}
 
 
+# POWERED RAIL
+
+def line_pulses(data):
+    """Rise and fall instants of each TLP line pulse, at half its open-circuit voltage."""
+    time = vector(data, "time")
+    line = vector(data, "v(tlp)")
+    level = np.max(line) / 2
+    rises = crossings(time, line, level, "rise")
+    falls = crossings(time, line, level, "fall")
+    if rises.size == 0 or rises.size != falls.size or np.any(falls < rises):
+        raise MeasureError("the line pulses are not whole within the run")
+    return list(zip(rises, falls))
+
+
+# The line's half-voltage crossing lies 5 ns into its 10 ns rise, so the
+# edge window takes in the rise and the first 20 ns of the flat top.
+EDGE_WINDOW = 25e-9
+
+
+def powered_zap(data):
+    time = vector(data, "time")
+    vdd5 = vector(data, "v(vdd5)")
+    current = clamp_current(data)
+    pulses = line_pulses(data)
+    edges, lates = [], []
+    for rise, fall in pulses:
+        edge = (time >= rise - 5e-9) & (time <= rise + EDGE_WINDOW)
+        late = (time > rise + EDGE_WINDOW) & (time <= fall)
+        if not np.any(late):
+            raise MeasureError("a line pulse shorter than its edge window")
+        edges.append(float(np.max(vdd5[edge])))
+        lates.append(float(np.max(vdd5[late])))
+    end = pulses[-1][1]
+    release = last_above(time, current, 1e-3, end)
+    after = time >= end
+    below = (vdd5[after][:-1] < 4.5) & (vdd5[after][1:] < 4.5)
+    figures = {
+        "vdd5_peak_v": max(edges),
+        "vdd5_late_peak_v": max(lates),
+        "release_us": 0.0 if release is None else (release - end) * 1e6,
+        "sets": latch_sets(data, pulses[0][0] - 5e-9),
+        "low_us": float(np.sum(np.diff(time[after])[below])) * 1e6,
+    }
+    if len(pulses) > 1:
+        figures["second_peak_v"] = edges[1]
+    return figures
+
+
+def weak_supply(data):
+    time = vector(data, "time")
+    release = last_above(time, clamp_current(data), 1e-3)
+    return {"release_us": 0.0 if release is None else release * 1e6, "sets": latch_sets(data)}
+
+
+def decision(data, slew=0.9e9, supply=5.5):
+    """Lag at which the clamp gate starts to move and the time from there to 2.5 V.
+
+    The gate starts to move when it passes 0.5 V. The estimate of the
+    powered-rail edge peak is the supply, plus that lag, plus the rail's slew
+    times the time to drive.
+    """
+    time = vector(data, "time")
+    gate = vector(data, "v(gate)")
+    lag = vector(data, "v(vdd5)") - vector(data, "v(detn)")
+    start = crossings(time, gate, 0.5, "rise")
+    driven = crossings(time, gate, 2.5, "rise")
+    if start.size == 0 or driven.size == 0:
+        raise MeasureError("the gate never passes 0.5 V and 2.5 V")
+    lag_v = float(np.interp(start[0], time, lag))
+    decision_ns = (driven[0] - start[0]) * 1e9
+    return {"lag_v": lag_v, "decision_ns": decision_ns, "edge_estimate_v": supply + lag_v + slew * decision_ns * 1e-9}
+
+
+# REPLICA
+
+def replica(data):
+    """Trip lags of INV1 (the latch's set) and of its replica, DETN falling at 5.5 V."""
+    time = vector(data, "time")
+    vdd5 = vector(data, "v(vdd5)")
+    lag = vdd5 - vector(data, "v(detn)")
+    start = first_reach(time, vdd5, 0.99 * np.max(vdd5))
+    figures = {}
+    for name, node in (("inv1", "v(set)"), ("replica", "v(xobserve.rep)")):
+        found = crossings(time, vector(data, node) - vdd5 / 2, 0.0, "rise")
+        found = found[found > start]
+        if found.size == 0:
+            raise MeasureError(f"{node} never rises after power-up")
+        figures[f"{name}_lag_v"] = float(np.interp(found[0], time, lag))
+    figures["difference_v"] = figures["replica_lag_v"] - figures["inv1_lag_v"]
+    figures["difference_abs_v"] = abs(figures["difference_v"])
+    return figures
+
+
+# When the latch sets, the driver's edge couples SET back below half the rail
+# for a few tens of nanoseconds on a low rail. On a sweep of 10 mV/us, a dip
+# shorter than this is that kick and not a reset.
+KICK = 1e-6
+
+
+def without_kicks(rises, falls, kick=KICK):
+    """Rise and fall instants with each fall that a rise follows within kick taken out, with that rise."""
+    kept_rises, kept_falls = list(rises), []
+    for fall in falls:
+        back = [rise for rise in kept_rises if fall < rise <= fall + kick]
+        if back:
+            kept_rises.remove(back[0])
+        else:
+            kept_falls.append(fall)
+    return np.array(kept_rises), np.array(kept_falls)
+
+
 # supply of each latch copy, by node suffix
 LATCH_SUPPLIES = {"2v2": 2.2, "5v5": 5.5}
 
@@ -365,10 +554,11 @@ def latch(data, supplies=LATCH_SUPPLIES):
         start = first_reach(time, vdd5, 0.99 * level)
         turn = time[np.argmax(lag)]
 
+        rises = crossings(time, state, 0.0, "rise")
+        falls = crossings(time, state, 0.0, "fall")
+        rises, falls = without_kicks(rises[rises > start], falls[falls > start])
         edges = {}
-        for direction in ("rise", "fall"):
-            found = crossings(time, state, 0.0, direction)
-            found = found[found > start]
+        for direction, found in (("rise", rises), ("fall", falls)):
             if found.size != 1:
                 raise MeasureError(f"{supply}: expected one SET {direction} after power-up, found {found.size}")
             edges[direction] = found[0]
@@ -397,6 +587,13 @@ BENCHES = {
     "step_limited": step,
     "ramp": ramp,
     "glitch": glitch,
+    "glitch1v": glitch_large,
+    "glitch15": glitch_train,
+    "powered_zap": powered_zap,
+    "powered_zap_long": powered_zap,
+    "weak_supply": weak_supply,
+    "decision": decision,
+    "replica": replica,
     "tm": test_mode,
     "tm_early": test_mode_early,
     "idle": idle,

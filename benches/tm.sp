@@ -13,7 +13,8 @@ ctmvdd5 TM VDD5 0.5p
 * 0 to 6 V in 1 us, recovery, down to 3 V in 20 us, then a 10 ns step to 6 V
 vvdd5 supply 0 pwl(0 0 1u 6 6u 6 26u 3 31u 3 31.01u 6)
 rvdd5 supply VDD5 1
-.save v(xdut.xcore.DET)
+* The replica's output is xobserve_REP in the drawn core and xobserve.REP in the schematic.
+.save v(xdut.xcore.xobserve_REP) v(xdut.xcore.xobserve.REP)
 
 .control
 set num_threads=1

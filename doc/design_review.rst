@@ -205,39 +205,114 @@ extracted (C only) and the array schematic under its estimated loads.
      - INV1's pull-up PMOS MPD is gated by DIS, as built from the first cut.
      - Every zap row, since INV1 must set the latch for the clamp to work.
 
-Open, known limits
-------------------
+Third review: the signed-off IP beyond its benches
+--------------------------------------------------
 
-Both were measured on the first-cut schematic in the second review, and
-again on the extracted core with the sweeps (note on transistor sweeps, note
-on false triggering). No repair is made for them.
+The signed-off IP was run beyond its benches (extracted core, array
+schematic): a 1 A line onto a powered rail, glitches up to 2 V, supplies
+limited to a few milliamperes, and the measures and set-up were read again.
+The figures in the last column come from ``signoff run
+signoff/vdd5_clamp.toml`` on the repaired, extracted core unless marked.
 
-- A zap on a powered rail starts with DETN at VDD5, so INV1's NMOS is fully
-  on and the latch does not set. The driver then regulates the lag and the
-  clamp works as a half-latch. A 1 A TLP onto the rail held at the corner's
-  supply through 10 ohm peaked at 6.6, 7.15 and 6.9 V (tt, ss_cold, ff_hot)
-  on the first cut. On the extracted core, with the pulse line switched onto
-  the pin for the pulse only, it peaks at 6.97, 6.81 and 7.25 V at the end of
-  the flat top, with 0.49 to 0.52 A in the channel.
-- DRV1 trips below INV2, so on a powered rail the gate can be driven while
-  the latch is unset. A 1.0 V, 2 ns glitch on 5.5 V drew 97 mA for 0.14 us
-  at ff_hot on the first cut, and 70 to 72 mA on the extracted core. The
-  specification's 500 mV glitch stays below 7 uA.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with figures
+   * - T1
+     - 1 A line with a 1 us flat top onto VDD5 held at 5.0 V: DRV1 drove the
+       gate before the latch decided, the gate above 1 V enabled the bypass,
+       the lag collapsed and the clamp let go, VDD5 13.66 V at tt.
+     - serious
+     - Hold timer (hold_timer: CT referred to VSS, charged by the source
+       follower MTS on the latch's decision, RT about 770 kohm) holds the
+       driver through HON for 1.4 us or more after the set, whatever the
+       lag does. DRV1 is enabled only by the decision (MN2E, gate SD). The
+       bypass is blocked by SET and HON and enabled only through the flag GSB,
+       which SD and HON pull low (note on the powered-rail hold).
+     - Rows powered_zap_late and powered_zap_long_late: 4.40 to 4.58 V at
+       every corner and both temperature ends. Releases 2.29 to 2.91 us. The
+       planted fault bypass_without_flag (MB3 and MB2 gated by VSS) takes the
+       long zap to 7.8 V at tt and is caught by powered_zap_long_late.
+   * - T2
+     - After a 100 ns zap on a powered rail the half-on clamp held the supply
+       at 2.2 to 2.8 V for up to 0.7 us; 1.0 V (ff_hot) to 1.4 V (ss_cold)
+       glitches drew over 100 mA with the latch unset.
+     - serious
+     - As T1: the gate moves only after a decision, and a set is a whole
+       event of 1.4 us or more. Set lag and hysteresis kept at the signed-off
+       values (INV2 at 8/4 um, keeper 0.42/1.2 um).
+     - glitch1v_sets: no decision in 30 samples at every corner. The 1.0 V
+       glitch draws 0.05 mA at most (ff_hot, schematic). The 1.5 V step and
+       train are printed by ``make printed`` (glitch15). The edge of the
+       powered zap misses the 7.0 V target (7.84 to 8.18 V); the rows stand
+       in signoff/pending with the analysis (note on the powered-rail edge).
+   * - T5
+     - A supply limited to 3 mA into 1 nF held the clamp on for 37.7 us at
+       ss_cold: after the reset the gate sat at a 0.9 V rail where DRV2's
+       pull-down is subthreshold.
+     - serious
+     - RW (about 170 kohm, GATE to VSS) and RG (about 325 kohm, VDD5 to GB)
+       let the gate go from a 0.7 V rail; the bypass flag is held through
+       the gate's fall; MHD narrow so that the timer starts no hold on such a
+       rail (note on the weak supply).
+     - weak_supply_release at 3 and 10 mA: 3.11 to 3.37 us, one set.
+       step, step_decoupled, step_limited still hold.
+   * - T6
+     - The benches' clamp current was the channel alone, while in a powered
+       zap at ff and -40 C the substrate carried 0.58 of 0.79 A.
+     - moderate
+     - clamp_current sums id, isub and igidl less the drain junction's ibd
+       of every array device; step, glitch, fast_ramp and the new benches use
+       it, ramp and tm keep the channel.
+     - ``test_clamp_current_adds_substrate_and_takes_off_the_junction`` and
+       ``test_clamp_current_needs_every_part``.
+   * - T7
+     - ``make setup`` failed on a fresh Debian machine; bad raw files ended in
+       tracebacks; a missing PDK_ROOT was not named.
+     - moderate
+     - Virtual environment under build/ with the system's packages, messages
+       that name the file and the fault, a PDK check before any recipe,
+       progress lines.
+     - Tests of the bad raw files and of the datasheet table; .ci/run from a
+       clean clone with the system Python first on PATH and an empty HOME.
+   * - T9
+     - tm_observe was timed from DET, after the replica and its inverters.
+     - moderate
+     - tm_observe is timed from the replica's output REP. A block bench
+       (replica) prints INV1's and the replica's trip lags on one sweep.
+     - tm_observe 2.3 to 5.9 ns, 30 samples 5.2 to 6.3 ns; replica_match
+       0.040 to 0.056 V over 30 samples at every corner, against 0.15 V.
+
+The review of the change added U1 (edge peak against glitch immunity), U2
+(a one-shot shorter than the event), U4 (a false set draws amperes for the
+whole hold) and U3 and U5 (TM pad and area, for the drawn macro). U1 is the
+pending edge row. U2 is closed by a timer that starts at the decision, is
+held after it by CT referred to VSS and lasts 1.44 us at ff and -40 C, the
+shortest case (schematic, powered_zap_long); a line that outlasts it sets
+the latch again, since the bypass lags a zap's edge. U4 is the row
+glitch1v_sets.
 
 Corners and mismatch
 --------------------
 
 The crossings of the specification's ranges are recorded in the note on
-corner crossings (``make crossings``, schematic). No figure misses there.
+corner crossings (``make crossings``, schematic), run on the previous
+revision. No figure missed there; they were not run again on this one.
 
 Mismatch runs 30 fixed-seed samples at tt, ss_cold and ff_hot where matching
-matters, on the extracted core:
+matters, on the extracted core (block benches on the schematic leaf cells):
 
-- INV1 against its replica (tm_observe_mismatch): 0.21 to 4.37 ns against
-  50 ns.
+- INV1 against its replica: tm_observe_mismatch, from REP to TRIG_OBS,
+  5.2 to 6.3 ns against 50 ns; replica_match, the difference of their trip
+  lags, 0.040 to 0.056 V against 0.15 V.
 - The latch on the 10 ohm step (step_sets_mismatch, step_release_mismatch):
-  one set in every sample, release 1.66 to 1.94 us.
-- The qualifier (fast_ramp_dis_mismatch): DIS 0.128 to 0.161 V.
+  one decision in every sample, release 2.15 to 2.67 us.
+- The qualifier (fast_ramp_dis_mismatch): DIS 0.149 to 0.178 V.
 - The glitch rows of the specification: latch unset and no current above
-  1 mA in every sample.
-
+  1 mA in every sample. The 1.0 V glitch (glitch1v_sets): no decision in any
+  sample.

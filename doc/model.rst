@@ -18,7 +18,11 @@ Equations
   lag falls below the reset lag. Both lags are measured at 1.5, 2.2, 3.3 and
   5.5 V and joined by straight lines.
 - Driver: once set, the gate reaches the rail after the trigger delay (from
-  the lag passing the set point to the gate at half swing). Once reset, the
+  the lag passing the set point to the gate at half swing). On a rail that
+  has not yet stood above 2 V with the latch unset (a zap into an unpowered
+  chip), SD is already up when the latch sets, and the delay is the rise
+  delay instead: SD rising to the gate at half swing on the 2.2 V rail. The
+  hold timer is not modelled. Once reset, the
   gate leaves the rail after the release delay and falls as
   C_gate dVg/dt = C_miller dVDD5/dt - I_pulldown, with I_pulldown and C_gate
   tabulated against the gate voltage at rails of 2.2, 3.3 and 5.5 V. The
@@ -58,7 +62,7 @@ extracted and the array schematic:
      - set and reset lags, least set supply
    * - driver
      - a charge drawn from DETN at a zap's slew sets the latch of a core on a settled rail of 2.2, 3.3 and 5.5 V, whose gate drives the whole array through a sense source
-     - trigger delay, release delay, pull-down current and gate capacitance in 0.1 V bins of the falling gate
+     - trigger delay, rise delay, release delay, pull-down current and gate capacitance in 0.1 V bins of the falling gate
    * - array
      - DC sweeps of the array, drain 0 to 10 V against gate 0 to 10 V and gate tied to drain; drain ramps
      - I-V tables, drain capacitance, gate-to-drain capacitance at 1 V of gate
@@ -72,9 +76,11 @@ folder for the maps, and nothing that a later run reads.
 Accuracy
 --------
 
-Figures from ``signoff sim signoff/vdd5_clamp.toml model`` at each corner
-(model against the extracted core and schematic array; the transistor HBM,
-step and ramp figures are the benches of the same configuration):
+Figures from the model bench of ``signoff run signoff/vdd5_clamp.toml`` at
+each corner (model against the extracted core and schematic array; the
+transistor HBM, step and ramp figures are the benches of the same run). The
+maps and the misses listed below were made on the previous revision, before
+the hold timer, and were not made again on this one.
 
 .. list-table::
    :header-rows: 1
@@ -95,10 +101,14 @@ step and ramp figures are the benches of the same configuration):
      - 0.50 / 1.12
      - 0.49 / 1.26
      - 0.52 / 0.95
-   * - trigger delay at 5.5 V (ns)
-     - 0.83
-     - 0.80
-     - 0.85
+   * - trigger delay at 5.5 V, settled rail (ns)
+     - 1.30
+     - 1.24
+     - 1.36
+   * - rise delay, rail rising from 0 V (ns)
+     - 0.74
+     - 0.76
+     - 0.72
    * - pull-down at 2.75 V of gate, 5.5 V rail (uA)
      - 36.6
      - 48.0
@@ -108,33 +118,34 @@ step and ramp figures are the benches of the same configuration):
      - 2.42
      - 2.82
    * - 1 A TLP peak, model / transistors (V)
-     - 3.9078 / 3.9078
-     - 3.7892 / 3.7892
-     - 4.1056 / 4.1056
+     - 3.9078 / 3.9080
+     - 3.7892 / 3.7894
+     - 4.1056 / 4.1060
    * - 2 kV HBM peak, model / transistors (V)
      - 4.30 / 4.31
      - 4.16 / 4.16
      - 4.55 / 4.55
    * - step on-time, model / transistors (ns)
-     - 1628 / 1637
-     - 1776 / 1796
-     - 1498 / 1470
+     - 2195 / 2151
+     - 1994 / 1899
+     - 2303 / 2306
    * - step release, model / transistors (us)
-     - 1.77 / 1.78
-     - 1.88 / 1.89
-     - 1.72 / 1.69
+     - 2.36 / 2.32
+     - 2.11 / 2.02
+     - 2.54 / 2.54
    * - slowest firing ramp, model (us)
      - 3.54
-     - 3.51
+     - 3.49
      - 4.00
 
 The TLP peak falls on the flat top, where VDD5 is the crossing of the
 source's load line with the array's I-V. The model's error there (under
-0.001 % at every corner, row model_peak) is the interpolation in that table,
+0.01 % at every corner, row model_peak) is the interpolation in that table,
 so the row mainly shows that the peak is quasi-static. The HBM peak, which
 the rise of the zap shapes, agrees within 0.4 %, and the step's on-time and
-release within 2 %. The transistor HBM figures are at the corner's own
-temperature (27, -40 and 105 C).
+release within 5 %. The hold timer is not in the model, and the step
+figures agree within 5 % without it. The transistor HBM figures are at the
+corner's own temperature (27, -40 and 105 C).
 
 Where the model misses
 ----------------------

@@ -1,5 +1,5 @@
 set cell clamp_driver
-set width 56.0
+set width 125.0
 set height 43.0
 set rail 6.0                     ;# both rails carry the clamp gate charge
 set nmos_bottom 6.6
@@ -9,26 +9,48 @@ set poly_contact(n) 0.275        ;# generator gate contact centre past the diffu
 set poly_contact(p) 0.32
 
 set mn2_w 7.5                    ;# W 30 in four fingers
-set mp2_w 4.0
+set mn2e_w 10.0                  ;# W 40 in four fingers
+set mn2b_w 4.0
+set mp2_w 12.0                   ;# MP2 and MP2B in series, one finger each
 set mp3_w 15.0                   ;# W 300 in twenty fingers
 set mnd_w 10.0                   ;# W 20 in two fingers
-set mn3_l 5.0                    ;# long channel sets the GATE release time
-set mgn_w 1.0
+set mn3_l 8.0                    ;# long channel sets the GATE release time
+set sense_w 1.0                  ;# MGN, MGH, MGK and MGF
 set chain_l 20.0                 ;# slow GSB pull-up
 set chain_pitch 1.6              ;# generator tile pitch at W 0.42
 set mim 18.0
+set res_l 87.0
+set res_pitch 0.83               ;# generator segment pitch at W 0.35
+set pad_outer 45.55              ;# segment end pads from the group centre
+set pad_inner 43.445
+set ring_metal 2.75              ;# generator ring metal1 runs 2.70 to 2.93 um off centre
 
-set drv1_x 6.3
+set drv1_x 6.0
+set mn2e_x 11.1                  ;# gbn strips clear the wide GATE stub (m2.3ab)
 set mp3_x 20.5
-set mnd_x 13.5
-set mn3_x 20.0
-set mgn_x 49.5
+set mnd_x 15.4
+set mn3_x 22.3
+set mn2b_x 28.9
+set mgn_x 44.0                   ;# MGN and MGH share the GSB strip
+set mgk_x 52.5                   ;# MGK and MGF share gk
+set inverter_x 58.5              ;# MFP well 2 um from the chain's (nwell.8)
 set chain_x 43.0                 ;# XCG sits over the chain
+set res_x 77.0
 set set_x 2.3
 set dis_x 10.1
 set gate_x0 12.5                 ;# GATE stub is 4 um wide for the gate charge
 set gate_x1 16.5
+set hon_x 30.0
+set sd_x 46.3
 set gsb_x 49.0
+set hon_left_x 8.4               ;# HON climbs to metal3 right of MP2B
+set hon_drop_x 42.6
+set gate_riser_x 45.0            ;# GATE up to the MGP1 tile
+set gate_drop_x 50.0
+set flg_x [expr {$inverter_x - 0.395}]
+set gsb_riser_x [expr {$inverter_x + 1.1}]
+set hon_track 17.6               ;# metal3, 1.34 um or more below the MIM (capm.11)
+set sd_track 15.75               ;# metal3, between the GATE and HON tracks
 
 # HELPERS
 
@@ -43,6 +65,29 @@ proc column {x bottom top} {
     via via1 [expr {$x - 0.13}] [expr {$bottom + 0.1}] [expr {$x + 0.13}] [expr {$top - 0.1}]
 }
 
+# The six segments lie along x with segments 0 and 5 as dummies, and the
+# four in between are joined in series so that both ends come out on the
+# left pads of segments 1 and 4. Returns the segment centres.
+proc resistor_group {y} {
+    global res_x res_l res_pitch pad_outer pad_inner ring_metal
+    device res_high_po_0p35 "w 0.35 l $res_l nx 6 viagl 100 viagr 100" ppres $res_x $y 90
+    set left_outer [expr {$res_x - $pad_outer}]
+    set left_inner [expr {$res_x - $pad_inner}]
+    set right_inner [expr {$res_x + $pad_inner}]
+    set right_outer [expr {$res_x + $pad_outer}]
+    foreach segment {0 1 2 3 4 5} {
+        lappend centres [expr {$y + ($segment - 2.5) * $res_pitch}]
+    }
+    foreach {x0 x1} [list $left_outer $left_inner $right_inner $right_outer] {
+        rect m1 $x0 [expr {$y - $ring_metal}] $x1 [lindex $centres 0]
+        rect m1 $x0 [lindex $centres 5] $x1 [expr {$y + $ring_metal}]
+    }
+    foreach {x0 x1 lower} [list $right_inner $right_outer 1 $left_outer $left_inner 2 $right_inner $right_outer 3] {
+        rect m1 $x0 [expr {[lindex $centres $lower] - 0.125}] $x1 [expr {[lindex $centres [expr {$lower + 1}]] + 0.125}]
+    }
+    return $centres
+}
+
 units microns
 drc off
 load $cell -silent
@@ -54,33 +99,65 @@ rect m1 0 [expr {$height - $rail}] $width $height
 
 # DRV1
 
+# MN2 takes GB from its inner strips through vias on their upper half, and
+# gbn from its outer strips through vias on their lower half, so that both
+# nets stay on metal2.
 set top [expr {$nmos_bottom + $mn2_w}]
+set split [expr {$nmos_bottom + $mn2_w / 2}]
 device nfet_g5v0d10v5 "w $mn2_w l 0.5 nf 4 botc 0 viagb 100" mvndiff $drv1_x [expr {$nmos_bottom + $mn2_w / 2}]
-foreach k {0 2 4} {
-    set x [strip $drv1_x 0.5 4 $k]
-    rect m1 [expr {$x - 0.2}] [expr {$rail - 0.5}] [expr {$x + 0.2}] [expr {$top - 0.06}]
-}
-foreach k {1 3} { column [strip $drv1_x 0.5 4 $k] $nmos_bottom $top }
-rect m2 [expr {[strip $drv1_x 0.5 4 1] - 0.2}] $nmos_bottom [expr {[strip $drv1_x 0.5 4 3] + 0.2}] $top
+foreach k {0 2 4} { column [strip $drv1_x 0.5 4 $k] $nmos_bottom [expr {$split - 0.2}] }
+foreach k {1 3} { column [strip $drv1_x 0.5 4 $k] [expr {$split + 0.2}] $top }
+rect m2 [expr {[strip $drv1_x 0.5 4 1] - 0.2}] [expr {$split + 0.2}] [expr {[strip $drv1_x 0.5 4 3] + 0.2}] $top
 rect m1 [expr {$set_x - 0.3}] [expr {$top + $poly_contact(n) - 0.115}] [expr {[strip $drv1_x 0.5 4 3] + 0.625}] [expr {$top + 0.7}]
 via via1 [expr {$set_x - 0.25}] [expr {$top + 0.2}] [expr {$set_x + 0.25}] [expr {$top + 0.65}]
 rect m2 [expr {$set_x - 0.3}] [expr {$top + 0.15}] [expr {$set_x + 0.3}] $height
 
-set bottom [expr {$pmos_top - $mp2_w}]
-device pfet_g5v0d10v5 "w $mp2_w l 0.5 nf 1 topc 0 viagt 100" mvpdiff $drv1_x [expr {$pmos_top - $mp2_w / 2}]
-set x [strip $drv1_x 0.5 1 0]
-rect m1 [expr {$x - 0.2}] [expr {$bottom + 0.06}] [expr {$x + 0.2}] [expr {$height - $rail}]
-column [strip $drv1_x 0.5 1 1] $bottom $pmos_top
-rect m1 [expr {$set_x - 0.3}] [expr {$bottom - 0.7}] [expr {$drv1_x + 0.23}] [expr {$bottom - $poly_contact(p) + 0.115}]
-via via1 [expr {$set_x - 0.25}] [expr {$bottom - 0.65}] [expr {$set_x + 0.25}] [expr {$bottom - 0.2}]
+# MN2E, gbn on the inner strips and SD from the SD track
+set top [expr {$nmos_bottom + $mn2e_w}]
+device nfet_g5v0d10v5 "w $mn2e_w l 0.5 nf 4 botc 0 viagb 100" mvndiff $mn2e_x [expr {$nmos_bottom + $mn2e_w / 2}]
+foreach k {0 2 4} {
+    set x [strip $mn2e_x 0.5 4 $k]
+    rect m1 [expr {$x - 0.2}] [expr {$rail - 0.5}] [expr {$x + 0.2}] [expr {$top - 0.06}]
+}
+foreach k {1 3} { column [strip $mn2e_x 0.5 4 $k] $nmos_bottom $top }
+rect m2 [expr {[strip $drv1_x 0.5 4 0] - 0.2}] $nmos_bottom [expr {[strip $mn2e_x 0.5 4 3] + 0.18}] [expr {$split - 0.2}]
+rect m1 [expr {[strip $mn2e_x 0.5 4 0.5] - 0.23}] [expr {$top + $poly_contact(n) - 0.115}] [expr {[strip $mn2e_x 0.5 4 3.5] + 0.23}] [expr {$top + 0.7}]
+via via1 [expr {$mn2e_x - 0.25}] [expr {$top + 0.2}] [expr {$mn2e_x + 0.25}] [expr {$top + 0.65}]
+rect m2 [expr {$mn2e_x - 0.3}] [expr {$sd_track - 0.25}] [expr {$mn2e_x + 0.3}] [expr {$top + 0.7}]
+via via2 [expr {$mn2e_x - 0.2}] [expr {$sd_track - 0.2}] [expr {$mn2e_x + 0.2}] [expr {$sd_track + 0.2}]
+rect m3 [expr {$mn2e_x - 0.25}] [expr {$sd_track - 0.25}] [expr {$sd_x + 0.25}] [expr {$sd_track + 0.25}]
+via via2 [expr {$sd_x - 0.2}] [expr {$sd_track - 0.2}] [expr {$sd_x + 0.2}] [expr {$sd_track + 0.2}]
 
-# GB to the MP3 and MN3 gates
-set gb_x [strip $drv1_x 0.5 1 1]
+# The two-finger PMOS holds MP2 (gate SET) on the left and MP2B (gate HON)
+# on the right. Its strips are VDD5, gbp and GB from left to right.
+set bottom [expr {$pmos_top - $mp2_w}]
+device pfet_g5v0d10v5 "w $mp2_w l 0.5 nf 2 topc 0 viagt 100" mvpdiff $drv1_x [expr {$pmos_top - $mp2_w / 2}]
+set x [strip $drv1_x 0.5 2 0]
+rect m1 [expr {$x - 0.2}] [expr {$bottom + 0.06}] [expr {$x + 0.2}] [expr {$height - $rail}]
+column [strip $drv1_x 0.5 2 2] $bottom $pmos_top
+
+# SET leaves to the left and HON to the right
+set pad_top [expr {$bottom - $poly_contact(p) + 0.115}]
+set y [expr {$bottom - 1.5}]
+set x [strip $drv1_x 0.5 2 0.5]
+rect m1 [expr {$x - 0.23}] [expr {$y - 0.3}] [expr {$x + 0.23}] $pad_top
+rect m1 [expr {$set_x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.23}] [expr {$y + 0.3}]
+via via1 [expr {$set_x - 0.25}] [expr {$y - 0.25}] [expr {$set_x + 0.25}] [expr {$y + 0.25}]
+set x [strip $drv1_x 0.5 2 1.5]
+rect m1 [expr {$x - 0.23}] [expr {$y - 0.3}] [expr {$x + 0.23}] $pad_top
+rect m1 [expr {$x - 0.23}] [expr {$y - 0.3}] [expr {$hon_left_x + 0.3}] [expr {$y + 0.3}]
+via via1 [expr {$hon_left_x - 0.2}] [expr {$y - 0.2}] [expr {$hon_left_x + 0.2}] [expr {$y + 0.2}]
+via via2 [expr {$hon_left_x - 0.2}] [expr {$y - 0.2}] [expr {$hon_left_x + 0.2}] [expr {$y + 0.2}]
+rect m3 [expr {$hon_left_x - 0.25}] [expr {$hon_track - 0.25}] [expr {$hon_left_x + 0.25}] [expr {$y + 0.25}]
+
+# GB to the MP3 and MN3 gates, MN2B and RG
+set gb_x [strip $drv1_x 0.5 2 2]
 set gb_bottom [expr {$pmos_top - $mp3_w - $poly_contact(p) - 0.5}]
 set gb_top [expr {$pmos_top - $mp3_w - $poly_contact(p) + 0.115}]
+set gb_y [expr {($gb_bottom + $gb_top) / 2}]
 rect m2 [expr {$gb_x - 0.2}] [expr {$nmos_bottom + $mn2_w - 0.1}] [expr {$gb_x + 0.2}] $pmos_top
 via via1 [expr {$gb_x - 0.2}] [expr {$gb_bottom + 0.05}] [expr {$gb_x + 0.2}] [expr {$gb_top - 0.05}]
-rect m1 [expr {$gb_x - 0.2}] $gb_bottom [strip $mp3_x 0.5 20 20] $gb_top
+rect m1 [expr {$gb_x - 0.2}] $gb_bottom [expr {$res_x - $pad_outer + 0.5}] $gb_top
 
 # DRV2
 
@@ -112,25 +189,132 @@ foreach k {0 2} {
     rect m1 [expr {$x - 0.2}] [expr {$rail - 0.5}] [expr {$x + 0.2}] [expr {$top - 0.06}]
 }
 column [strip $mnd_x 0.5 2 1] $nmos_bottom $top
-rect m1 [expr {$dis_x - 0.3}] [expr {$top + $poly_contact(n) - 0.115}] [expr {[strip $mnd_x 0.5 2 1] + 0.625}] [expr {$top + 0.7}]
-via via1 [expr {$dis_x - 0.25}] [expr {$top + 0.2}] [expr {$dis_x + 0.25}] [expr {$top + 0.65}]
-rect m2 [expr {$dis_x - 0.3}] [expr {$top + 0.15}] [expr {$dis_x + 0.3}] $height
+
+# DIS runs above the MN2E gate contact
+set y [expr {$top + 1.5}]
+rect m1 [expr {[strip $mnd_x 0.5 2 0.5] - 0.23}] [expr {$top + $poly_contact(n) - 0.115}] [expr {[strip $mnd_x 0.5 2 1.5] + 0.23}] [expr {$y + 0.3}]
+rect m1 [expr {$dis_x - 0.3}] [expr {$y - 0.3}] [expr {[strip $mnd_x 0.5 2 1.5] + 0.23}] [expr {$y + 0.3}]
+via via1 [expr {$dis_x - 0.25}] [expr {$y - 0.25}] [expr {$dis_x + 0.25}] [expr {$y + 0.25}]
+rect m2 [expr {$dis_x - 0.3}] [expr {$y - 0.3}] [expr {$dis_x + 0.3}] $height
+
+# MN2B AND HON
+
+set top [expr {$nmos_bottom + $mn2b_w}]
+device nfet_g5v0d10v5 "w $mn2b_w l 0.5 nf 1 botc 0 viagb 100" mvndiff $mn2b_x [expr {$nmos_bottom + $mn2b_w / 2}]
+set x [strip $mn2b_x 0.5 1 1]
+rect m1 [expr {$x - 0.2}] [expr {$rail - 0.5}] [expr {$x + 0.2}] [expr {$top - 0.06}]
+set x [strip $mn2b_x 0.5 1 0]
+column $x $nmos_bottom $top
+rect m2 [expr {$x - 0.2}] $nmos_bottom [expr {$x + 0.2}] $gb_top
+via via1 [expr {$x - 0.2}] [expr {$gb_bottom + 0.05}] [expr {$x + 0.2}] [expr {$gb_top - 0.05}]
+set y [expr {$top + $poly_contact(n)}]
+rect m1 [expr {$mn2b_x - 0.23}] [expr {$y - 0.115}] [expr {$hon_x + 0.25}] [expr {$y + 0.115}]
+via via1 [expr {$hon_x - 0.13}] [expr {$y - 0.13}] [expr {$hon_x + 0.13}] [expr {$y + 0.13}]
+rect m2 [expr {$hon_x - 0.3}] [expr {$y - 0.18}] [expr {$hon_x + 0.3}] $height
+
+# HON track from MP2B to MGH
+via via2 [expr {$hon_x - 0.2}] [expr {$hon_track - 0.2}] [expr {$hon_x + 0.2}] [expr {$hon_track + 0.2}]
+rect m3 $hon_left_x [expr {$hon_track - 0.25}] [expr {$hon_drop_x + 0.25}] [expr {$hon_track + 0.25}]
+
+# RG AND RW
+
+# RG pulls GB up from VDD5, and its segment 1 sits level with the GB row
+# so that the row runs straight onto its pad. RW below it takes GATE at
+# segment 1 and ends on the ring at segment 2.
+set feed_x [expr {$res_x - $pad_outer + 0.3}]
+set rg_y [expr {$gb_y + 1.5 * $res_pitch}]
+set rw_y [expr {$rg_y - 6.76}]                         ;# rings 0.6 apart
+set rg [resistor_group $rg_y]
+set rw [resistor_group $rw_y]
+
+set y [lindex $rg 4]
+via via1 [expr {$feed_x - 0.2}] [expr {$y - 0.13}] [expr {$feed_x + 0.2}] [expr {$y + 0.13}]
+rect m2 [expr {$feed_x - 0.25}] [expr {$y - 0.18}] [expr {$feed_x + 0.25}] [expr {$height - 1.5}]
+via via1 [expr {$feed_x - 0.2}] [expr {$height - $rail + 0.5}] [expr {$feed_x + 0.2}] [expr {$height - 2.0}]
+
+rect m1 [expr {$res_x - $pad_outer}] [lindex $rw 4] [expr {$res_x - $pad_inner}] [expr {$rw_y + $ring_metal}]
+
+# RW uses segments 1 and 2 only. Both ends of segments 3 and 4 go to the
+# ring, so they stay in the group as shorted dummies.
+rect m1 [expr {$res_x - $pad_outer}] [expr {[lindex $rw 2] - 0.125}] [expr {$res_x - $pad_inner}] [expr {[lindex $rw 4] + 0.125}]
+rect m1 [expr {$res_x + $pad_inner}] [expr {[lindex $rw 3] - 0.125}] [expr {$res_x + $pad_outer}] [expr {$rw_y + $ring_metal}]
+set gate_track [lindex $rw 1]
+via via1 [expr {$feed_x - 0.2}] [expr {$gate_track - 0.2}] [expr {$feed_x + 0.2}] [expr {$gate_track + 0.2}]
+via via2 [expr {$feed_x - 0.2}] [expr {$gate_track - 0.2}] [expr {$feed_x + 0.2}] [expr {$gate_track + 0.2}]
+via via2 [expr {$gate_x0 + 0.5}] [expr {$gate_track - 0.2}] [expr {$gate_x1 - 0.5}] [expr {$gate_track + 0.2}]
+rect m3 [expr {$gate_x0 + 0.45}] [expr {$gate_track - 0.25}] [expr {$gate_drop_x + 0.25}] [expr {$gate_track + 0.25}]
+
+# Both rings reach VSS through straps kept under 3 um wide, clear of the
+# gate sense wiring.
+for {set x 62.0} {$x + 2.0 <= $res_x + 42.0} {set x [expr {$x + 8.0}]} {
+    rect m1 $x [expr {$rail - 0.5}] [expr {$x + 2.0}] [expr {$rw_y - $ring_metal}]
+    rect m1 $x [expr {$rw_y + $ring_metal}] [expr {$x + 2.0}] [expr {$rg_y - $ring_metal}]
+}
 
 # GATE SENSE
 
-set top [expr {$nmos_bottom + $mgn_w}]
-device nfet_g5v0d10v5 "w $mgn_w l 0.5 nf 1 botc 0 viagb 100" mvndiff $mgn_x [expr {$nmos_bottom + $mgn_w / 2}]
-set x [strip $mgn_x 0.5 1 1]
-rect m1 [expr {$x - 0.2}] [expr {$rail - 0.5}] [expr {$x + 0.2}] [expr {$top - 0.06}]
-column [strip $mgn_x 0.5 1 0] $nmos_bottom $top
-set sense_y [expr {$top + 1.6}]
-rect m1 [expr {$mgn_x - 2.5}] [expr {$top + $poly_contact(n) - 0.115}] [expr {$mgn_x + 0.23}] [expr {$top + $poly_contact(n) + 0.115}]
-rect m1 [expr {$mgn_x - 2.5}] [expr {$top + $poly_contact(n) - 0.115}] [expr {$mgn_x - 1.9}] [expr {$sense_y + 0.3}]
-via via1 [expr {$mgn_x - 2.45}] [expr {$sense_y - 0.25}] [expr {$mgn_x - 1.95}] [expr {$sense_y + 0.25}]
-rect m2 $gate_x1 [expr {$sense_y - 0.3}] [expr {$mgn_x - 1.9}] [expr {$sense_y + 0.3}]
-rect m2 [expr {$gsb_x - 0.3}] $nmos_bottom [expr {$gsb_x + 0.3}] $height
+set top [expr {$nmos_bottom + $sense_w}]
+set pad_y [expr {$top + $poly_contact(n)}]
+set gsb_y [expr {$nmos_bottom + $sense_w / 2}]
 
-# The chain tiles count down from the VDD5 end, and the last one ends on GSB.
+# MGN and MGH drain GSB from the middle strip, MGH on the left.
+device nfet_g5v0d10v5 "w $sense_w l 0.5 nf 2 botc 0 viagb 100" mvndiff $mgn_x $gsb_y
+foreach k {0 2} {
+    set x [strip $mgn_x 0.5 2 $k]
+    rect m1 [expr {$x - 0.2}] [expr {$rail - 0.5}] [expr {$x + 0.2}] [expr {$top - 0.06}]
+}
+column $mgn_x $nmos_bottom $top
+set x [strip $mgn_x 0.5 2 0.5]
+rect m1 [expr {$hon_drop_x - 0.25}] [expr {$pad_y - 0.115}] [expr {$x + 0.23}] [expr {$pad_y + 0.115}]
+via via1 [expr {$hon_drop_x - 0.13}] [expr {$pad_y - 0.13}] [expr {$hon_drop_x + 0.13}] [expr {$pad_y + 0.13}]
+rect m2 [expr {$hon_drop_x - 0.18}] [expr {$pad_y - 0.18}] [expr {$hon_drop_x + 0.18}] [expr {$hon_track + 0.25}]
+via via2 [expr {$hon_drop_x - 0.2}] [expr {$hon_track - 0.2}] [expr {$hon_drop_x + 0.2}] [expr {$hon_track + 0.2}]
+set x [strip $mgn_x 0.5 2 1.5]
+rect m1 [expr {$x - 0.23}] [expr {$pad_y - 0.115}] [expr {$sd_x + 0.25}] [expr {$pad_y + 0.115}]
+via via1 [expr {$sd_x - 0.13}] [expr {$pad_y - 0.13}] [expr {$sd_x + 0.13}] [expr {$pad_y + 0.13}]
+rect m2 [expr {$sd_x - 0.3}] [expr {$pad_y - 0.18}] [expr {$sd_x + 0.3}] $height
+
+# MGK (gate GATE) and MGF (gate FLG) in series from GSB to VSS
+device nfet_g5v0d10v5 "w $sense_w l 0.5 nf 2 botc 0 viagb 100" mvndiff $mgk_x $gsb_y
+set x [strip $mgk_x 0.5 2 2]
+rect m1 [expr {$x - 0.2}] [expr {$rail - 0.5}] [expr {$x + 0.2}] [expr {$top - 0.06}]
+set x [strip $mgk_x 0.5 2 0]
+column $x $nmos_bottom $top
+rect m2 [expr {$mgn_x - 0.2}] [expr {$gsb_y - 0.2}] [expr {$x + 0.2}] [expr {$gsb_y + 0.2}]
+rect m2 [expr {$gsb_x - 0.3}] [expr {$gsb_y - 0.2}] [expr {$gsb_x + 0.3}] $height
+set x [strip $mgk_x 0.5 2 0.5]
+rect m1 [expr {$gate_drop_x - 0.25}] [expr {$pad_y - 0.115}] [expr {$x + 0.23}] [expr {$pad_y + 0.115}]
+via via1 [expr {$gate_drop_x - 0.13}] [expr {$pad_y - 0.13}] [expr {$gate_drop_x + 0.13}] [expr {$pad_y + 0.13}]
+rect m2 [expr {$gate_drop_x - 0.18}] [expr {$pad_y - 0.18}] [expr {$gate_drop_x + 0.18}] [expr {$gate_track + 0.25}]
+via via2 [expr {$gate_drop_x - 0.2}] [expr {$gate_track - 0.2}] [expr {$gate_drop_x + 0.2}] [expr {$gate_track + 0.2}]
+set x [strip $mgk_x 0.5 2 1.5]
+rect m1 [expr {$x - 0.23}] [expr {$pad_y - 0.115}] [expr {$flg_x + 0.25}] [expr {$pad_y + 0.115}]
+via via1 [expr {$flg_x - 0.13}] [expr {$pad_y - 0.13}] [expr {$flg_x + 0.13}] [expr {$pad_y + 0.13}]
+
+# Flag inverter, FLG on the left strips and GSB up the right side
+set y [expr {$nmos_bottom + 0.21}]
+device nfet_g5v0d10v5 "w 0.42 l 0.5 nf 1 botc 0 viagb 100" mvndiff $inverter_x $y
+set x [strip $inverter_x 0.5 1 1]
+rect m1 [expr {$x - 0.2}] [expr {$rail - 0.5}] [expr {$x + 0.2}] [expr {$nmos_bottom + 0.36}]
+via via1 [expr {$flg_x - 0.13}] [expr {$y - 0.13}] [expr {$flg_x + 0.13}] [expr {$y + 0.13}]
+set gate_n [expr {$nmos_bottom + 0.42 + $poly_contact(n)}]
+rect m1 [expr {$inverter_x - 0.23}] [expr {$gate_n - 0.115}] [expr {$gsb_riser_x + 0.25}] [expr {$gate_n + 0.115}]
+via via1 [expr {$gsb_riser_x - 0.13}] [expr {$gate_n - 0.13}] [expr {$gsb_riser_x + 0.13}] [expr {$gate_n + 0.13}]
+
+set y [expr {$pmos_top - 0.21}]
+device pfet_g5v0d10v5 "w 0.42 l 0.5 nf 1 topc 0 viagt 100" mvpdiff $inverter_x $y
+set x [strip $inverter_x 0.5 1 1]
+rect m1 [expr {$x - 0.2}] [expr {$pmos_top - 0.36}] [expr {$x + 0.2}] [expr {$height - $rail}]
+via via1 [expr {$flg_x - 0.13}] [expr {$y - 0.13}] [expr {$flg_x + 0.13}] [expr {$y + 0.13}]
+rect m2 [expr {$flg_x - 0.18}] [expr {$nmos_bottom + 0.03}] [expr {$flg_x + 0.18}] [expr {$y + 0.18}]
+set gate_p [expr {$pmos_top - 0.42 - $poly_contact(p)}]
+rect m1 [expr {$inverter_x - 0.23}] [expr {$gate_p - 0.115}] [expr {$gsb_riser_x + 0.25}] [expr {$gate_p + 0.115}]
+via via1 [expr {$gsb_riser_x - 0.13}] [expr {$gate_p - 0.13}] [expr {$gsb_riser_x + 0.13}] [expr {$gate_p + 0.13}]
+rect m2 [expr {$gsb_riser_x - 0.18}] [expr {$gate_n - 0.18}] [expr {$gsb_riser_x + 0.18}] [expr {$gate_p + 0.18}]
+
+# The chain tiles count down from the VDD5 end, and the last one ends on
+# GSB. Tiles 0 to 2 take VSS on their gates from the RG ring, and tile 3
+# (MGP1) takes GATE, so the VSS feed crosses tile 3 on metal2.
 set chain_y [expr {$pmos_top + 1.13 - 4.095}]
 device pfet_g5v0d10v5 "w 0.42 l $chain_l nf 1 m 4 viagt 100" mvpdiff $chain_x $chain_y
 set left [strip $chain_x $chain_l 1 0]
@@ -148,16 +332,32 @@ foreach {x upper lower} [list $left 0 1 $right 1 2 $left 2 3] {
 }
 via via1 [expr {$right - 0.13}] [expr {$tile_y(3) - 0.13}] [expr {$right + 0.13}] [expr {$tile_y(3) + 0.13}]
 rect m2 $gsb_x [expr {$tile_y(3) - 0.2}] [expr {$right + 0.18}] [expr {$tile_y(3) + 0.2}]
-rect m1 [expr {$chain_x - 0.3}] [expr {$rail - 0.5}] [expr {$chain_x + 0.3}] [expr {$tile_y(0) + 0.53 + 0.115}]
+rect m1 $right [expr {$tile_y(3) - 0.2}] [expr {$gsb_riser_x + 0.25}] [expr {$tile_y(3) + 0.2}]
+via via1 [expr {$gsb_riser_x - 0.13}] [expr {$tile_y(3) - 0.13}] [expr {$gsb_riser_x + 0.13}] [expr {$tile_y(3) + 0.13}]
+
+set low_gate [expr {$tile_y(2) - 0.53}]
+set y [expr {$tile_y(3) - 1.3}]
+rect m1 [expr {$chain_x - 0.3}] [expr {$rg_y + $ring_metal}] [expr {$chain_x + 0.3}] [expr {$y + 0.18}]
+via via1 [expr {$chain_x - 0.13}] [expr {$y - 0.13}] [expr {$chain_x + 0.13}] [expr {$y + 0.13}]
+rect m2 [expr {$chain_x - 0.18}] [expr {$y - 0.18}] [expr {$chain_x + 0.18}] [expr {$low_gate + 0.18}]
+via via1 [expr {$chain_x - 0.13}] [expr {$low_gate - 0.13}] [expr {$chain_x + 0.13}] [expr {$low_gate + 0.13}]
+rect m1 [expr {$chain_x - 0.3}] [expr {$low_gate - 0.115}] [expr {$chain_x + 0.3}] [expr {$tile_y(0) + 0.53 + 0.115}]
+
+set y [expr {$tile_y(3) - 0.53}]
+rect m1 [expr {$gate_riser_x - 0.3}] [expr {$y - 0.115}] [expr {$gate_riser_x + 0.3}] [expr {$tile_y(3) + 0.53 + 0.115}]
+via via1 [expr {$gate_riser_x - 0.13}] [expr {$y - 0.13}] [expr {$gate_riser_x + 0.13}] [expr {$y + 0.13}]
+rect m2 [expr {$gate_riser_x - 0.18}] [expr {$gate_track - 0.25}] [expr {$gate_riser_x + 0.18}] [expr {$y + 0.18}]
+via via2 [expr {$gate_riser_x - 0.2}] [expr {$gate_track - 0.2}] [expr {$gate_riser_x + 0.2}] [expr {$gate_track + 0.2}]
 
 # XCG
+# The bottom plate strap stops left of the SD stub.
 set mim_y [expr {$height - $rail + 0.4 - $mim / 2}]
 set mim_bottom [expr {$mim_y - $mim / 2}]
 device cap_mim_m3_1 "w $mim l $mim" mimcap $chain_x $mim_y
 set y [expr {$height - $rail + 0.4}]
-rect m3 [expr {$chain_x - 8}] $y [expr {$chain_x + 3.5}] [expr {$height - 1.7}]
-via via2 [expr {$chain_x - 7.5}] [expr {$y + 0.6}] [expr {$chain_x + 3}] [expr {$height - 2.3}]
-via via1 [expr {$chain_x - 7.5}] [expr {$y + 0.6}] [expr {$chain_x + 3}] [expr {$height - 2.3}]
+rect m3 [expr {$chain_x - 8}] $y [expr {$chain_x + 1.5}] [expr {$height - 1.7}]
+via via2 [expr {$chain_x - 7.5}] [expr {$y + 0.6}] [expr {$chain_x + 1}] [expr {$height - 2.3}]
+via via1 [expr {$chain_x - 7.5}] [expr {$y + 0.6}] [expr {$chain_x + 1}] [expr {$height - 2.3}]
 
 # The top plate drops to the GSB stub 1.34 um or more below the MIM (capm.11).
 set y [expr {$mim_bottom - 2.6}]
@@ -167,4 +367,4 @@ via via2 [expr {$gsb_x - 0.3}] [expr {$y + 0.1}] [expr {$gsb_x + 0.3}] [expr {$y
 
 # PORTS
 
-finish [list [list SET $set_x] [list GATE [expr {($gate_x0 + $gate_x1) / 2}] [expr {$gate_x1 - $gate_x0}]] [list GSB $gsb_x] [list DIS $dis_x]]
+finish [list [list SET $set_x] [list GATE [expr {($gate_x0 + $gate_x1) / 2}] [expr {$gate_x1 - $gate_x0}]] [list GSB $gsb_x] [list DIS $dis_x] [list HON $hon_x] [list SD $sd_x]]

@@ -39,6 +39,8 @@ set width [expr {ceil(($mpb + 3.04) * 10) / 10.0}]   ;# MPB well ends 1.5 from t
 lassign [inv1 $x0 $vss_ring] mpd out_column
 wire metal2 $out_column $out_track $mpc $out_track 0.3
 via $mpc $out_track
+box values [expr {$out_column + 0.3}] [expr {$out_track - 0.15}] [expr {$out_column + 0.9}] [expr {$out_track + 0.15}]
+label REP c metal2
 
 # VDD5 INVERTERS
 lassign [stage XMPC XMNC $mpc 1 0.42 $vdd_ring] detb

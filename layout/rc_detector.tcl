@@ -11,15 +11,18 @@ set pad_inner 43.445
 set ring_metal 2.75              ;# generator ring metal1 runs 2.70 to 2.93 um off centre
 set mim 31.0
 set bypass_w 2.0
+set bypass_l 1.0                 ;# MB2
 
 set res_x 48.0
 set res_y 5.5
-set bypass_x 7.2
+set bypass_x 7.0                 ;# MB2, at the DETN end of the stack
+set stack_x [expr {$bypass_x + 3.665}]   ;# tap rings 0.6 apart
 set vdd_x 2.7                    ;# R1 feed up to the VDD5 rail
 set detn_x 4.1
-set set_x 10.5
-set gsb_x 13.1
-set mim_left 15.0
+set set_x 13.3
+set hon_x 15.3
+set gsb_x 17.3
+set mim_left 19.0
 set mim_top [expr {$height - 1.9}]
 
 # HELPERS
@@ -77,21 +80,29 @@ via via2 [expr {$detn_x - 0.3}] [expr {$y - 0.4}] [expr {$detn_x + 0.3}] [expr {
 
 # BYPASS
 
-# One two-finger PMOS holds MB2 (gate GSB) on the left and MB1 (gate SET)
-# on the right. Its strips are DETN, byp and VDD5 from left to right.
+# MB2 stands alone next to the DETN column, since its L differs. The
+# two-finger PMOS right of it holds MB3 (gate HON) and MB1 (gate SET), with
+# strips byp2, byp1 and VDD5 from left to right.
 set top [expr {$height - $rail - 0.6}]
 set bottom [expr {$top - $bypass_w}]
-set pitch [expr {0.5 + $finger_gap}]
-device pfet_g5v0d10v5 "w $bypass_w l 0.5 nf 2 topc 0 viagt 100" mvpdiff $bypass_x [expr {$top - $bypass_w / 2}]
-set x [expr {$bypass_x + $pitch}]
-rect m1 [expr {$x - 0.2}] [expr {$bottom + 0.06}] [expr {$x + 0.2}] [expr {$height - $rail}]
-set x [expr {$bypass_x - $pitch}]
 set y [expr {$bottom + $bypass_w / 2}]
+set pitch [expr {0.5 + $finger_gap}]
+set half [expr {($bypass_l + $finger_gap) / 2}]
+device pfet_g5v0d10v5 "w $bypass_w l $bypass_l nf 1 topc 0 viagt 100" mvpdiff $bypass_x $y
+device pfet_g5v0d10v5 "w $bypass_w l 0.5 nf 2 topc 0 viagt 100" mvpdiff $stack_x $y
+
+set x [expr {$stack_x + $pitch}]
+rect m1 [expr {$x - 0.2}] [expr {$bottom + 0.06}] [expr {$x + 0.2}] [expr {$height - $rail}]
+rect m1 [expr {$bypass_x + $half - 0.115}] [expr {$y - 0.3}] [expr {$stack_x - $pitch + 0.115}] [expr {$y + 0.3}]
+set x [expr {$bypass_x - $half}]
 rect m1 [expr {$detn_x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.115}] [expr {$y + 0.3}]
 via via1 [expr {$detn_x - 0.25}] [expr {$y - 0.25}] [expr {$detn_x + 0.25}] [expr {$y + 0.25}]
 
+# A gate line drops deeper the further left its gate is, which keeps the
+# lines from crossing on their way to the stubs.
 set pad_top [expr {$bottom - 0.32 + 0.115}]
-foreach {x stub_x drop} [list [expr {$bypass_x + $pitch / 2}] $set_x 1.1 [expr {$bypass_x - $pitch / 2}] $gsb_x 2.1] {
+set gates [list [expr {$stack_x + $pitch / 2}] $set_x 1.1 [expr {$stack_x - $pitch / 2}] $hon_x 2.1 $bypass_x $gsb_x 3.1]
+foreach {x stub_x drop} $gates {
     set y [expr {$bottom - $drop}]
     rect m1 [expr {$x - 0.23}] [expr {$y - 0.3}] [expr {$x + 0.23}] $pad_top
     rect m1 [expr {$x - 0.23}] [expr {$y - 0.3}] [expr {$stub_x + 0.3}] [expr {$y + 0.3}]
@@ -101,4 +112,4 @@ foreach {x stub_x drop} [list [expr {$bypass_x + $pitch / 2}] $set_x 1.1 [expr {
 
 # PORTS
 
-finish [list [list DETN $detn_x] [list SET $set_x] [list GSB $gsb_x]]
+finish [list [list DETN $detn_x] [list SET $set_x] [list GSB $gsb_x] [list HON $hon_x]]

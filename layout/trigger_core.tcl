@@ -6,15 +6,16 @@ set pitch 2.0                    ;# metal3 track pitch in the channel
 set track_width 0.8
 
 # Latch and observe abut so that INV1 and its replica sit side by side.
-set row {tm_input trigger_latch observe rc_detector clamp_driver}
+set row {tm_input trigger_latch observe rc_detector hold_timer clamp_driver}
 set ports {
     tm_input      {TM DET DIS VDD18}
-    trigger_latch {DETN SET DIS}
+    trigger_latch {DETN SET DIS HOLD}
     observe       {DETN DET VDD18 TRIG_OBS}
-    rc_detector   {DETN SET GSB}
-    clamp_driver  {SET GATE GSB DIS}
+    rc_detector   {DETN SET GSB HON}
+    hold_timer    {HOLD SD HON}
+    clamp_driver  {SET GATE GSB DIS HON SD}
 }
-set tracks {DETN SET GSB DIS DET VDD18}
+set tracks {DETN SET GSB DIS DET VDD18 HOLD SD HON}
 set probes {tm_input {NTM metal4}}    ;# inner nets that the benches may probe
 set through {TM TRIG_OBS GATE}
 

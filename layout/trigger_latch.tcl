@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] inv1.tcl]
 # KEEPER SIZES
 # The placement follows these, and MKP sets the hysteresis.
 set keeper_pw 0.42
-set keeper_pl 1.3
+set keeper_pl 1.2
 set keeper_nw 0.42
 set keeper_nl 10.0
 
@@ -19,6 +19,10 @@ set keeper_drain [expr {$mkn + ($keeper_nl + 0.29) / 2.0}]
 set inv2 [expr {$keeper_drain + 2.625}]                 ;# tap rings 0.6 apart
 set set_stub [expr {$inv2 + 0.7}]
 set dis_stub [expr {$set_stub + 2.1}]
+set mp2 [expr {$inv2 + 0.095}]                           ;# centred between the MKP and MPD tap rings
+set hold_stub [expr {$mkp - 2.5}]                        ;# left of the MKP well
+set hold_track 9.0                                       ;# above the MN2 ring
+set set_track 10.0
 set width [expr {ceil(($inv2 + 1.6 + $inv1_width + 1.5) * 10) / 10.0}]   ;# 1.6 for the DIS stub
 set x0 [expr {$width - 1.5 - $inv1_width}]               ;# INV1 ends 1.5 from the edge
 
@@ -32,16 +36,24 @@ via $drain [expr {($bottom + $top) / 2.0}]
 wire metal2 $drain [expr {($bottom + $top) / 2.0}] $drain $out_track 0.3
 
 # INV2
-lassign [mos XMP2 pfet_g5v0d10v5 0.84 0.5 1 $inv2 $vdd_ring] pbottom ptop pgate pitch
-lassign [mos XMN2 nfet_g5v0d10v5 0.42 0.5 1 $inv2 $vss_ring] nbottom ntop ngate
-set hold [expr {$inv2 - $pitch / 2.0}]
+# HOLD leaves XMP2 from its middle column, which is off the XMN2 drain
+# column, so it jogs over on metal2.
+lassign [mos XMP2 pfet_g5v0d10v5 4 0.5 2 $mp2 $vdd_ring] pbottom ptop pgate pitch
+lassign [mos XMN2 nfet_g5v0d10v5 4 0.5 1 $inv2 $vss_ring] nbottom ntop ngate
+foreach x [list [expr {$mp2 - $pitch}] [expr {$mp2 + $pitch}]] {
+    wire metal1 $x $ptop $x $vdd_ring 0.23
+}
 set source [expr {$inv2 + $pitch / 2.0}]
-wire metal1 $source $ptop $source $vdd_ring 0.23
 wire metal1 $source $nbottom $source $vss_ring 0.23
+wire metal1 [expr {$mp2 - 0.51}] $pgate [expr {$mp2 + 0.51}] $pgate 0.23
 wire metal1 $inv2 $pgate $inv2 $ngate
-via $hold [expr {($pbottom + $ptop) / 2.0}]
-via $hold [expr {($nbottom + $ntop) / 2.0}]
-wire metal2 $hold [expr {($pbottom + $ptop) / 2.0}] $hold [expr {($nbottom + $ntop) / 2.0}]
+set hold [expr {$inv2 - $pitch / 2.0}]
+set pmiddle [expr {($pbottom + $ptop) / 2.0}]
+set nmiddle [expr {($nbottom + $ntop) / 2.0}]
+via $mp2 $pmiddle
+via $hold $nmiddle
+wire metal2 $mp2 $pmiddle $hold $pmiddle
+wire metal2 $hold $pmiddle $hold $nmiddle
 
 # KEEPER
 lassign [mos XMKP pfet_g5v0d10v5 $keeper_pw $keeper_pl 1 $mkp $vdd_ring] pbottom ptop pgate pitch
@@ -56,13 +68,13 @@ via $keeper_drain [expr {($nbottom + $ntop) / 2.0}]
 wire metal2 $keeper_drain [expr {($pbottom + $ptop) / 2.0}] $keeper_drain [expr {($nbottom + $ntop) / 2.0}]
 
 # CROSS-COUPLING
-# SET crosses the HOLD column on metal1, HOLD crosses the SET column the same way
-wire metal1 $keeper_drain $out_track $set_stub $out_track 0.3
-via $keeper_drain $out_track
-via $set_stub $out_track
+# SET crosses the HOLD column on metal1 above MN2, HOLD crosses the SET column the same way
+wire metal1 $keeper_drain $set_track $set_stub $set_track 0.3
+via $keeper_drain $set_track
+via $set_stub $set_track
 wire metal2 $set_stub $out_track $out_column $out_track 0.3
-wire metal1 $hold 8.5 $mkp 8.5 0.3
-via $hold 8.5
+wire metal1 $hold_stub $hold_track $hold $hold_track 0.3
+via $hold $hold_track
 
 # N-WELL AND RAILS
 rect nwell [expr {$mkp - [ring_half $keeper_pl 1] - 0.475}] $well_bottom \
@@ -75,6 +87,8 @@ stub SET $set_stub $out_track
 stub DIS $dis_stub 10.0
 wire metal2 $dis_stub 10.0 $mpd 10.0 0.3
 via $mpd 10.0
+via $hold_stub $hold_track
+stub HOLD $hold_stub $hold_track
 
 # OUTPUT
 finish trigger_latch

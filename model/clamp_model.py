@@ -23,6 +23,7 @@ LATCH_SUPPLIES = (1.5, 2.2, 3.3, 5.5)
 BENCH_RAIL = 100e-12          # rail capacitance at the pin
 CHANNEL_ON = 0.1              # A, on-time threshold
 CHANNEL_RELEASED = 1e-3       # A, release threshold
+HOLD_RAIL = 2.0               # V, above it an unset latch holds SD low
 
 
 @dataclass(frozen=True)
@@ -34,6 +35,7 @@ class Parameters:
     set_supply: float         # least VDD5 at which the latch sets, DETN at VSS (V)
     release_rails: tuple      # VDD5 of each driver deck (V)
     driver_delay: tuple       # lag past the set point to GATE at half swing, one a rail (s)
+    rise_delay: float         # SD rising to GATE at half swing, the drive once the latch has decided (s)
     release_delay: tuple      # SET falling to the gate leaving the rail, one a rail (s)
     release_gate: tuple       # gate voltages of the tables (V)
     release_current: tuple    # pull-down current out of the array gate, one row a rail (A)
@@ -47,7 +49,7 @@ class Parameters:
     ip_capacitance: float     # the IP's own on VDD5 (F)
 
 
-SCALARS = ("tau", "forward", "set_supply", "miller_capacitance", "ip_capacitance")
+SCALARS = ("tau", "forward", "set_supply", "rise_delay", "miller_capacitance", "ip_capacitance")
 VECTORS = ("set_lag", "reset_lag", "release_rails", "driver_delay", "release_delay", "release_gate",
            "drain_grid", "gate_grid", "rail_grid", "rail_current")
 TABLES = ("release_current", "gate_capacitance", "array_current")
@@ -101,7 +103,7 @@ def parameters_from_dict(raw):
             raise ParameterError(f"{key}: shape {found} does not match {wanted}")
     if values["tau"] <= 0 or min(min(row) for row in values["gate_capacitance"]) <= 0:
         raise ParameterError("tau and the gate capacitance must be positive")
-    if min(values["driver_delay"]) < 0 or min(values["release_delay"]) < 0:
+    if min(values["driver_delay"]) < 0 or min(values["release_delay"]) < 0 or values["rise_delay"] < 0:
         raise ParameterError("a delay is negative")
     return Parameters(**values)
 
@@ -311,7 +313,8 @@ def simulate(parameters, source, duration, step, rail_capacitance=BENCH_RAIL):
     """Integrate C dV/dt = I_source - I_clamp with the detector, latch and driver in the loop.
 
     The gate follows the rail while the latch is set (after the driver's
-    delay). Once it resets, the gate leaves the rail after the release delay
+    delay, which is shorter on a rail that has not yet stood above HOLD_RAIL
+    with the latch unset, since SD is then already up). Once it resets, the gate leaves the rail after the release delay
     and falls as C_gate dVg/dt = C_miller dV/dt - I_pulldown. From the reset
     until the release the bypass holds DETN at the rail.
     """
@@ -325,14 +328,15 @@ def simulate(parameters, source, duration, step, rail_capacitance=BENCH_RAIL):
     gate = np.zeros(count)
     channel = np.zeros(count)
 
-    latched, bypass, set_count = False, False, 0
+    latched, bypass, powered, set_count = False, False, False, 0
     set_time = reset_time = None
     source.start()
 
     for n in range(1, count):
         now, before = time[n], rail[n - 1]
         supply = source.current_function(now, step)
-        on = (latched and now >= set_time + clamp.driver_delay(before)) or (
+        delay = clamp.driver_delay(before) if powered else p.rise_delay
+        on = (latched and now >= set_time + delay) or (
             bypass and now < reset_time + clamp.release_delay(before) and gate[n - 1] >= before)
 
         if on:
@@ -372,6 +376,8 @@ def simulate(parameters, source, duration, step, rail_capacitance=BENCH_RAIL):
             latched, bypass, reset_time = False, True, now
         elif bypass and not on and channel[n] < CHANNEL_RELEASED:
             bypass = False
+        if not latched and rail[n] >= HOLD_RAIL:
+            powered = True
 
     return Response(time, rail, detn, gate, channel, set_count)
 

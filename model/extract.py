@@ -139,7 +139,7 @@ def driver_deck():
                   f"vsense_{suffix} gate_{suffix} array_gate_{suffix} 0",
                   f"xarray_{suffix} vdd5_{suffix} 0 array_gate_{suffix} clamp_array"]
         saves.append(f".save v(vdd5_{suffix}) v(gate_{suffix}) v(xcore_{suffix}.set) v(xcore_{suffix}.detn) "
-                     f"i(vsense_{suffix})")
+                     f"v(xcore_{suffix}.sd) i(vsense_{suffix})")
     body = "\n".join(parts + saves) + "\n" + control([f"tran 1n {DRIVER_EVENT + 8e-6} 0 2n", "write driver.raw"])
     return deck("Driver delay and gate release into the clamp array", expand(ROOT / "spice/clamp_array.spice") + body)
 
@@ -269,8 +269,25 @@ def driver_figures(data, set_lag):
         current, capacitance = release_tables(time[falling], gate[falling], pulldown[falling])
         currents.append(current)
         capacitances.append(capacitance)
-    return {"driver_delay": delays, "release_delay": release_delays,
+    return {"driver_delay": delays, "release_delay": release_delays, "rise_delay": rise_delay(data),
             "release_current": currents, "gate_capacitance": capacitances}
+
+
+def rise_delay(data, rail="2v2"):
+    """SD rising to the gate at half swing on the lowest settled rail.
+
+    On a rail that rises from 0 V, HOLD starts low and SD is up before the
+    latch sets, so the drive takes only this part of the settled rail's delay.
+    """
+    everywhere = figures.vector(data, "time")
+    event = everywhere > DRIVER_EVENT - 1e-6
+    time = everywhere[event]
+    volts = DRIVER_RAILS[rail]
+    enable = figures.crossings(time, figures.vector(data, f"v(xcore_{rail}.sd)")[event], volts / 2, "rise")
+    gate = figures.crossings(time, figures.vector(data, f"v(gate_{rail})")[event], volts / 2, "rise")
+    if enable.size != 1 or gate.size != 1:
+        raise MeasureError(f"{rail}: expected one rise of SD and of the gate after the event")
+    return float(gate[0] - enable[0])
 
 
 def read_columns(path, rows=None):
@@ -332,6 +349,7 @@ def extract(folder):
     raw["reset_lag"] = reset_lag
     raw["set_supply"] = least_supply
     raw["driver_delay"] = driver["driver_delay"]
+    raw["rise_delay"] = driver["rise_delay"]
     raw["release_rails"] = list(DRIVER_RAILS.values())
     raw["release_gate"] = RELEASE_GATE.tolist()
     raw["release_delay"] = driver["release_delay"]
@@ -364,6 +382,7 @@ def main():
         **{f"set_lag_{suffix}_v": lag for suffix, lag in zip(LATCH_SWEEPS, parameters.set_lag)},
         **{f"reset_lag_{suffix}_v": lag for suffix, lag in zip(LATCH_SWEEPS, parameters.reset_lag)},
         "driver_delay_ns": parameters.driver_delay[-1] * 1e9,
+        "rise_delay_ns": parameters.rise_delay * 1e9,
         "release_current_ua": parameters.release_current[-1][release_index] * 1e6,
         "gate_capacitance_pf": parameters.gate_capacitance[-1][release_index] * 1e12,
         "miller_capacitance_pf": parameters.miller_capacitance * 1e12,

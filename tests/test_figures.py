@@ -179,7 +179,8 @@ def test_step_figures():
     time = np.linspace(0, 12e-6, 12001)
     vdd5 = np.full(time.size, 5.5)
     channel = pulse(time, 10e-9, 810e-9, 0.35) + pulse(time, 810e-9, 2.01e-6, 0.02)
-    data = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.set)": pulse(time, 10e-9, 700e-9, 5.5)} | units(channel)
+    data = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.set)": pulse(time, 10e-9, 700e-9, 5.5),
+            "v(xdut.xcore.sd)": pulse(time, 10e-9, 700e-9, 5.5)} | units(channel)
     result = figures.step(data)
     assert result["on_time_ns"] == pytest.approx(800, abs=2)
     assert result["release_us"] == pytest.approx(2.01, abs=0.002)
@@ -189,11 +190,12 @@ def test_step_figures():
 def test_glitch_settle_with_and_without_a_crossing():
     time = np.linspace(0, 31e-6, 31001)
     vdd5 = np.where(time < 30e-6, 5.5, 6.0)
-    base = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.set)": np.zeros(time.size)}
+    base = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.set)": np.zeros(time.size), "v(xdut.xcore.sd)": np.zeros(time.size)}
     crossing = base | units(pulse(time, 30e-6, 30.15e-6, 5e-3))
     quiet = base | units(np.full(time.size, 1e-7))
     assert figures.glitch(crossing)["settle_ns"] == pytest.approx(150, abs=2)
-    assert figures.glitch(quiet) == {"latch_set": 0, "settle_ns": 0.0, "set_peak_v": 0.0}
+    assert figures.glitch(quiet) == {"latch_set": 0, "sets": 0, "settle_ns": 0.0, "set_peak_v": 0.0,
+                                     "clamp_peak_ma": pytest.approx(1e-4)}
 
 
 def test_latch_state_at_the_end():
@@ -263,7 +265,7 @@ def test_test_mode_delay_counts_only_edges_after_3_volts():
     vdd5 = np.interp(time, [0, 1e-6, 40e-6], [0, 6, 6])
     det = pulse(time, 0.1e-6, 3e-6, 6.0) + pulse(time, 30e-6, 31e-6, 6.0)
     obs = pulse(time, 0.4e-6, 3.01e-6, 1.8) + pulse(time, 30.02e-6, 31.005e-6, 1.8)
-    data = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.det)": det, "v(trig_obs)": obs,
+    data = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.xobserve_rep)": det, "v(trig_obs)": obs,
             "v(vdd18)": np.full(time.size, 1.8)} | units(np.full(time.size, 2e-6))
     result = figures.test_mode(data)
     assert result["obs_delay_ns"] == pytest.approx(20, abs=0.5)
@@ -330,3 +332,150 @@ def test_trigger_delay_fails_when_the_gate_stays_low():
     data = {"time": time, "v(vdd5)": np.linspace(0, 8, 101), "v(xdut.gate)": np.full(101, 2.0)}
     with pytest.raises(MeasureError):
         figures.trigger_delay(data)
+
+
+# WHOLE CLAMP CURRENT
+
+def test_clamp_current_adds_substrate_and_takes_off_the_junction():
+    data = units(np.full(3, 0.26), substrate=np.full(3, 0.52))
+    for unit in range(1, 27):
+        data[f"i(@m.xdut.xarray.xu{unit}.xm1.msky130_fd_pr__nfet_g5v0d10v5[ibd])"] = np.full(3, 0.001)
+    assert figures.clamp_current(data) == pytest.approx(np.full(3, 0.26 + 0.52 - 0.026))
+    assert figures.channel_current(data) == pytest.approx(np.full(3, 0.26))
+
+
+def test_clamp_current_needs_every_part():
+    data = units(np.ones(3))
+    del data["i(@m.xdut.xarray.xu3.xm1.msky130_fd_pr__nfet_g5v0d10v5[isub])"]
+    with pytest.raises(MeasureError):
+        figures.clamp_current(data)
+
+
+def test_latch_sets_count_decisions():
+    time = np.linspace(0, 10e-6, 10001)
+    vdd5 = np.full(time.size, 5.5)
+    decision = pulse(time, 1e-6, 2e-6, 5.5) + pulse(time, 5e-6, 6e-6, 5.5)
+    data = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.sd)": decision}
+    assert figures.latch_sets(data) == 2
+    assert figures.latch_sets(data, 3e-6) == 1
+    assert figures.latch_sets(data, 0.0, 3e-6) == 1
+
+
+def test_a_decision_cut_short_still_counts():
+    time = np.linspace(0, 10e-6, 10001)
+    vdd5 = np.full(time.size, 6.7)
+    data = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.sd)": pulse(time, 1e-6, 1.01e-6, 1.75)}
+    assert figures.latch_sets(data) == 1
+    data["v(xdut.xcore.sd)"] = pulse(time, 1e-6, 1.01e-6, 1.0)
+    assert figures.latch_sets(data) == 0
+
+
+# POWERED RAIL
+
+def powered_run(first_edge, second_edge, late=4.2, release=1.5e-6):
+    """Two 100 ns lines on 5.5 V, the rail peaking on each edge and the clamp
+    current falling 1 mA at release after the second line."""
+    time = np.linspace(0, 6e-6, 60001)
+    line = pulse(time, 1e-6, 1.1e-6, 57) + pulse(time, 3e-6, 3.1e-6, 57)
+    vdd5 = np.full(time.size, 5.5)
+    for begin, peak in ((1e-6, first_edge), (3e-6, second_edge)):
+        vdd5 = np.where((time >= begin) & (time < begin + 10e-9), peak, vdd5)
+        vdd5 = np.where((time >= begin + 30e-9) & (time <= begin + 100e-9), late, vdd5)
+    vdd5 = np.where((time > 3.1e-6) & (time < 3.6e-6), 2.0, vdd5)
+    current = pulse(time, 1e-6, 3.1e-6 + release, 0.5)
+    decision = pulse(time, 1e-6, 1.002e-6, 5.5) + pulse(time, 3e-6, 3.002e-6, 5.5)
+    return {"time": time, "v(tlp)": line, "v(vdd5)": vdd5, "v(xdut.xcore.sd)": decision} | units(current)
+
+
+@pytest.mark.parametrize("first, second", [(7.4, 6.9), (6.9, 7.4)])
+def test_powered_zap_takes_the_higher_edge_in_either_order(first, second):
+    result = figures.powered_zap(powered_run(first, second))
+    assert result["vdd5_peak_v"] == pytest.approx(7.4)
+    assert result["second_peak_v"] == pytest.approx(second)
+    assert result["vdd5_late_peak_v"] == pytest.approx(5.5)
+    assert result["release_us"] == pytest.approx(1.5, abs=0.001)
+    assert result["sets"] == 2
+    assert result["low_us"] == pytest.approx(0.5, abs=0.001)
+
+
+def test_powered_zap_late_peak_is_after_the_edge_window():
+    data = powered_run(7.0, 7.0)
+    time = data["time"]
+    data["v(vdd5)"] = np.where((time > 1.05e-6) & (time < 1.06e-6), 8.0, data["v(vdd5)"])
+    result = figures.powered_zap(data)
+    assert result["vdd5_late_peak_v"] == pytest.approx(8.0)
+    assert result["vdd5_peak_v"] == pytest.approx(7.0)
+
+
+def test_powered_zap_refuses_a_line_cut_off_by_the_run():
+    data = powered_run(7.0, 7.0)
+    keep = data["time"] < 3.05e-6
+    with pytest.raises(MeasureError):
+        figures.powered_zap({name: values[keep] for name, values in data.items()})
+
+
+def test_weak_supply_release_and_sets():
+    time = np.linspace(0, 20e-6, 20001)
+    vdd5 = np.full(time.size, 5.5)
+    data = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.sd)": pulse(time, 1e-6, 2e-6, 5.5)}
+    result = figures.weak_supply(data | units(pulse(time, 0.5e-6, 3.2e-6, 0.01)))
+    assert result == {"release_us": pytest.approx(3.2, abs=0.002), "sets": 1}
+
+
+def test_decision_lag_and_time():
+    time = np.linspace(0, 10e-9, 10001)
+    vdd5 = 5.5 + 0.9e9 * time
+    gate = np.clip((time - 2e-9) * 2.5e9, 0, 5.5)
+    data = {"time": time, "v(vdd5)": vdd5, "v(detn)": np.full(time.size, 5.5), "v(gate)": gate}
+    result = figures.decision(data)
+    assert result["lag_v"] == pytest.approx(0.9 * 2.2, abs=1e-3)
+    assert result["decision_ns"] == pytest.approx(0.8, abs=1e-3)
+    assert result["edge_estimate_v"] == pytest.approx(5.5 + 1.98 + 0.72, abs=2e-3)
+
+
+def test_decision_fails_when_the_gate_never_moves():
+    time = np.linspace(0, 1e-9, 11)
+    data = {"time": time, "v(vdd5)": np.full(11, 6.0), "v(detn)": np.full(11, 5.5), "v(gate)": np.zeros(11)}
+    with pytest.raises(MeasureError):
+        figures.decision(data)
+
+
+@pytest.mark.parametrize("inv1, replica", [(1.2, 1.3), (1.3, 1.2)])
+def test_replica_difference_keeps_its_sign(inv1, replica):
+    time = np.linspace(0, 200e-6, 20001)
+    vdd5 = np.minimum(time / 20e-6, 1.0) * 5.5
+    lag = np.where(time > 40e-6, (time - 40e-6) * 1e4, 0.0)
+    data = {"time": time, "v(vdd5)": vdd5, "v(detn)": vdd5 - lag,
+            "v(set)": np.where(lag > inv1, 5.5, 0.0), "v(xobserve.rep)": np.where(lag > replica, 5.5, 0.0)}
+    result = figures.replica(data)
+    assert result["inv1_lag_v"] == pytest.approx(inv1, abs=2e-3)
+    assert result["replica_lag_v"] == pytest.approx(replica, abs=2e-3)
+    assert result["difference_v"] == pytest.approx(replica - inv1, abs=3e-3)
+    assert result["difference_abs_v"] == pytest.approx(0.1, abs=3e-3)
+
+
+def test_glitch_train_figures():
+    time = np.linspace(25e-6, 56e-6, 31001)
+    vdd5 = np.full(time.size, 5.5) + pulse(time, 30e-6, 40e-6, 1.5)
+    for begin in np.arange(45e-6, 55e-6, 1e-6):
+        vdd5 = vdd5 + pulse(time, begin, begin + 0.5e-6, 1.5)
+    decision = pulse(time, 30e-6, 30.5e-6, 7.0) + pulse(time, 47e-6, 47.2e-6, 7.0) + pulse(time, 49e-6, 49.2e-6, 7.0)
+    current = pulse(time, 30e-6, 31e-6, 0.4) + pulse(time, 45e-6, 56e-6, 0.1)
+    data = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.sd)": decision} | units(current)
+    result = figures.glitch_train(data)
+    assert result["step_sets"] == 1
+    assert result["step_settle_ns"] == pytest.approx(1000, abs=2)
+    assert result["train_sets"] == 2
+    assert result["train_mean_ma"] == pytest.approx(100, abs=1)
+
+
+def test_a_short_dip_after_the_set_is_not_a_reset():
+    rises, falls = figures.without_kicks(np.array([10e-6, 10.04e-6]), np.array([10.0004e-6, 300e-6]))
+    assert list(rises) == [10e-6]
+    assert list(falls) == [300e-6]
+
+
+def test_a_long_dip_stays_a_reset():
+    rises, falls = figures.without_kicks(np.array([10e-6, 20e-6]), np.array([12e-6, 300e-6]))
+    assert list(rises) == [10e-6, 20e-6]
+    assert list(falls) == [12e-6, 300e-6]

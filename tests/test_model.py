@@ -23,7 +23,7 @@ def linear_parameters(resistance, set_lag=(100.0,) * 4, tau=1e-6):
     rails = [2.2, 5.5]
     return model.Parameters(
         tau=tau, forward=0.8, set_supply=0.8, set_lag=set_lag, reset_lag=(0.4, 0.5, 0.8, 1.0),
-        release_rails=tuple(rails), driver_delay=(1e-9, 1e-9), release_delay=(0.0, 0.0),
+        release_rails=tuple(rails), driver_delay=(1e-9, 1e-9), rise_delay=1e-9, release_delay=(0.0, 0.0),
         release_gate=(0.0, 5.5), release_current=((1e-6, 1e-6), (1e-6, 1e-6)),
         gate_capacitance=((4e-12, 4e-12), (4e-12, 4e-12)), miller_capacitance=0.0,
         drain_grid=tuple(drain), gate_grid=tuple(gate),

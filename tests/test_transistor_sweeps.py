@@ -24,7 +24,8 @@ def supply_run(channel_end, rail_end=5.5):
     time = np.linspace(0, 12e-6, 12001)
     channel = pulse(time, 10e-9, 1.01e-6, 0.6) + pulse(time, 1.011e-6, 3e-6, 0.05) + pulse(time, 11e-6, 12e-6, channel_end)
     vdd5 = np.interp(time, [0, 1.1e-6, 12e-6], [0, rail_end, rail_end])
-    return {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.set)": pulse(time, 10e-9, 1e-6, 5.5)} | units(channel)
+    return {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.set)": pulse(time, 10e-9, 1e-6, 5.5),
+            "v(xdut.xcore.sd)": pulse(time, 10e-9, 1e-6, 5.5)} | units(channel)
 
 
 def test_supply_step_adds_the_peak_and_the_window():
@@ -53,7 +54,7 @@ def test_supply_step_flags_a_clamp_still_on():
 
 def test_supply_step_needs_the_latch():
     data = supply_run(0.0)
-    del data["v(xdut.xcore.set)"]
+    del data["v(xdut.xcore.sd)"]
     with pytest.raises(MeasureError):
         sweeps.supply_step(data)
 

@@ -6,10 +6,14 @@ S {}
 E {}
 T {R_DET, four 87 um segments in series (350 kohm)} -620 -700 0 0 0.2 0.2 {}
 T {C_DET 2 pF, tau 0.7 us with R_DET} -620 -20 0 0 0.2 0.2 {}
-T {bypass while SET is low} 40 -470 0 0 0.2 0.2 {}
-T {the 2 um pair recharges C_DET in a few ns} 40 -450 0 0 0.2 0.2 {}
-T {bypass while GSB is low} 40 -330 0 0 0.2 0.2 {}
-T {(gate still up, then for about 3 us)} 40 -310 0 0 0.2 0.2 {}
+T {bypass while SET is low} 40 -450 0 0 0.2 0.2 {}
+T {bypass while HON is low} 40 -330 0 0 0.2 0.2 {}
+T {HON holds the clamp independent of the lag and
+keeps the bypass off while a line still drives the pin} 40 -310 0 0 0.2 0.2 {}
+T {bypass while GSB is low} 40 -210 0 0 0.2 0.2 {}
+T {(gate still up, then for about 3 us)} 40 -190 0 0 0.2 0.2 {}
+T {L 1 um limits the current. DETN follows a supply
+ramp (about 10 V/us into C_DET) but lags a zap edge} 40 -170 0 0 0.2 0.2 {}
 N -400 -570 -400 -540 {lab=r1}
 N -400 -540 -400 -510 {lab=r1}
 N -400 -450 -400 -420 {lab=r2}
@@ -18,12 +22,14 @@ N -400 -330 -400 -300 {lab=r3}
 N -400 -300 -400 -270 {lab=r3}
 N -400 -210 -400 -170 {lab=DETN}
 N -400 -170 -400 -130 {lab=DETN}
-N -80 -390 -80 -330 {lab=byp}
+N -80 -390 -80 -330 {lab=byp1}
+N -80 -270 -80 -210 {lab=byp2}
 C {iopin.sym} -800 -700 0 0 {name=p1 lab=VDD5}
 C {iopin.sym} -800 -670 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -800 -640 0 0 {name=p3 lab=DETN}
 C {iopin.sym} -800 -610 0 0 {name=p4 lab=SET}
 C {iopin.sym} -800 -580 0 0 {name=p5 lab=GSB}
+C {iopin.sym} -800 -550 0 0 {name=p23 lab=HON}
 C {sky130_fd_pr/res_high_po.sym} -400 -600 2 1 {name=R1
 W=0.35
 L=87
@@ -81,8 +87,8 @@ spiceprefix=X
 C {lab_pin.sym} -80 -450 0 1 {name=p16 lab=VDD5}
 C {lab_pin.sym} -120 -420 0 0 {name=p17 lab=SET}
 C {lab_pin.sym} -80 -420 0 1 {name=p18 lab=VDD5}
-C {lab_pin.sym} -80 -390 0 1 {name=p22 lab=byp}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -300 0 0 {name=MB2
+C {lab_pin.sym} -80 -390 0 1 {name=p22 lab=byp1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -300 0 0 {name=MB3
 W=2
 L=0.5
 nf=1
@@ -96,6 +102,23 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} -120 -300 0 0 {name=p19 lab=GSB}
-C {lab_pin.sym} -80 -300 0 1 {name=p20 lab=VDD5}
-C {lab_pin.sym} -80 -270 0 1 {name=p21 lab=DETN}
+C {lab_pin.sym} -120 -300 0 0 {name=p24 lab=HON}
+C {lab_pin.sym} -80 -300 0 1 {name=p25 lab=VDD5}
+C {lab_pin.sym} -80 -270 0 1 {name=p26 lab=byp2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -180 0 0 {name=MB2
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} -120 -180 0 0 {name=p19 lab=GSB}
+C {lab_pin.sym} -80 -180 0 1 {name=p20 lab=VDD5}
+C {lab_pin.sym} -80 -150 0 1 {name=p21 lab=DETN}

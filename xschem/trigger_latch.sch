@@ -13,10 +13,12 @@ T {INV1 pull-down, weak} 140 -150 0 0 0.2 0.2 {}
 T {sets the trip point at 1.0 to 1.3 V of lag} 140 -130 0 0 0.2 0.2 {}
 T {test mode holds SET low} 660 -150 0 0 0.2 0.2 {}
 T {against the keeper} 660 -130 0 0 0.2 0.2 {}
-T {INV2, minimum size} 1140 -330 0 0 0.2 0.2 {}
-T {loads SET lightly} 1140 -310 0 0 0.2 0.2 {}
-T {INV2 pull-down} 1140 -150 0 0 0.2 0.2 {}
-T {keeper pull-up, 0.42/1.3 um for at
+T {INV2 8/4: the original 2:1 ratio keeps
+the set lag and hysteresis; ten times the
+strength pulls HOLD down within a
+nanosecond, so the latch decides before
+the clamp pulls a powered rail under DETN} 1140 -330 0 0 0.2 0.2 {}
+T {keeper pull-up, 0.42/1.2 um for at
 least 0.15 V of hysteresis at 5.5 V} 1640 -330 0 0 0.2 0.2 {}
 T {keeper pull-down, weak} 1640 -150 0 0 0.2 0.2 {}
 T {holds SET low between events} 1640 -130 0 0 0.2 0.2 {}
@@ -33,6 +35,7 @@ C {iopin.sym} -400 -470 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -440 0 0 {name=p3 lab=DETN}
 C {iopin.sym} -400 -410 0 0 {name=p4 lab=SET}
 C {iopin.sym} -400 -380 0 0 {name=p5 lab=DIS}
+C {iopin.sym} -400 -350 0 0 {name=p34 lab=HOLD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -420 0 0 {name=MPD
 W=12
 L=0.5
@@ -104,9 +107,9 @@ C {lab_pin.sym} 500 -120 0 0 {name=p17 lab=DIS}
 C {lab_pin.sym} 540 -120 0 1 {name=p18 lab=VSS}
 C {lab_pin.sym} 540 -90 0 1 {name=p19 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -300 0 0 {name=MP2
-W=0.84
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -122,7 +125,7 @@ C {lab_pin.sym} 980 -300 0 0 {name=p21 lab=SET}
 C {lab_pin.sym} 1020 -300 0 1 {name=p22 lab=VDD5}
 C {lab_pin.sym} 1020 -210 0 1 {name=p23 lab=HOLD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -120 0 0 {name=MN2
-W=0.42
+W=4
 L=0.5
 nf=1
 mult=1
@@ -140,7 +143,7 @@ C {lab_pin.sym} 1020 -120 0 1 {name=p25 lab=VSS}
 C {lab_pin.sym} 1020 -90 0 1 {name=p26 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -300 0 0 {name=MKP
 W=0.42
-L=1.3
+L=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -11,16 +11,17 @@ while the detector keeps working, and TRIG_OBS reports the detector in the
 1.8 V domain.
 
 ```
- VDD5 ─┬──────────────┬─────────────────────────────────┬───────────┐
-       R_DET ║ bypass │                                 │           │
-       ├─ DETN ─ INV1 ┴ SET ─ DRV1 ─ DRV2 (300 um) ─ GATE ┤ clamp array
-       C_DET     ║ latch (INV2 + keeper)        │         │ 26 x 100 um
-       │         ║                              GSB: gate sense, held ~3 us
+ VDD5 ─┬──────────────┬──────────────────────────────────────────┬───────────┐
+       R_DET ║ bypass │ (off during a set and the hold, on       │           │
+       │     ║        │  after it while GSB is low)              │           │
+       ├─ DETN ─ INV1 ┴ SET ─┬─ DRV1 (NOR of SET.SD and HON) ─ DRV2 ─ GATE ┤ clamp array
+       C_DET     ║ latch     │      (300 um) ─┘                            │ 26 x 100 um
+       │         ║ INV2 ─ HOLD ─ INV3 ─ SD ─ hold timer (CT, RT) ─ HON      │
        │         └─ replica ─ REP ─ 2 inverters ─ DET ─ 2 VDD18 inverters ─ TRIG_OBS
  TM ───┴─ 2 diode drops ─ TG ─ qualifier (TG and VDD18, held by DIS and DET
        │                       through VDD18) ─ NTM ─ DIS: opens INV1, holds SET and GATE low
        CTM 2 pF
- VSS ────────────────────────────────────────────────────────────────────┘
+ VSS ────────────────────────────────────────────────────────────────────────┘
 ```
 
 TM reaches the qualifier through two diode drops that TM itself powers, and
@@ -29,27 +30,54 @@ a tester's TM at the VDD5 level acts from the first instant of a ramp. Both
 branches that pull NTM down, the TM branch and the hold branch, need VDD18
 up, so no path sets or holds the disable with VDD18 down.
 
-After an event the latch resets once DETN is within about 1 V of VDD5. The
-bypass across R_DET then ties DETN to VDD5 while the long-channel pull-down of
-DRV2 lets the clamp gate down over about a microsecond. The bypass stays on
-for about 3 us after the gate has fallen, so that a rail behind large
-decoupling or a current-limited supply climbs back without firing the
-detector again.
+When the latch decides, INV2 pulls HOLD down and SD rises. SD enables
+DRV1's pull-down, so the gate moves only once the latch has decided, and it
+starts the hold timer: the source follower MTS charges CT (2 pF) to VSS
+within a few nanoseconds, and RT (about 770 kohm) lets it down. While CT is
+above about an NMOS threshold, HON holds the driver on. A zap on a powered
+rail pulls VDD5 under the old DETN as soon as the clamp conducts, which
+resets the latch, so the clamp is then held by HON alone, for 1.6 to 2.2 us
+whatever the detector does. On an unpowered rail HOLD starts low, SD follows
+VDD5 from the first nanosecond and the timer starts charged, so the trigger
+is as fast as before.
+
+After the latch has reset and the hold has ended, the bypass across R_DET
+ties DETN to VDD5 through a current-limited PMOS stack while the long-channel
+pull-down of DRV2 lets the gate down over about a microsecond. The bypass is
+enabled only by a set: GSB, its flag, is pulled low by SD and HON and held
+low while the gate is still up. It returns about 3 us after the gate has
+fallen, so that a rail behind large decoupling or a current-limited supply
+climbs back without firing the detector again, while a second zap in that
+window still fires. RW and RG let the gate go from a rail of about 1 V,
+where every PMOS is off at -40 C, so a supply limited to a few milliamperes
+is released within 5 us.
 
 ![HBM and step at tt](doc/plots/main_curves.png)
 
 The plot shows the latch (SET) holding the clamp through a 2 kV HBM zap and
-through a 10 ns power-up step, then releasing (extracted core, tt, drawn by
-`make plots` from doc/plot_curves.py).
+through a 10 ns power-up step, where the hold timer keeps the clamp on for
+about 0.8 us after SET has fallen, then releasing (extracted core, tt, drawn
+by `make plots` from doc/plot_curves.py).
 
 The trigger core is drawn in Magic by layout/trigger_core.tcl, which places
-the five drawn leaf cells in one row (tm_input, trigger_latch, observe,
-rc_detector, clamp_driver) and joins them by metal3 tracks in a channel above
-the row. INV1 at the right edge of trigger_latch and its replica at the left
-edge of observe are drawn by one procedure and sit side by side. R_DET is one
-group of six segments with a dummy at each end, and C_DET is one MIM block.
-Every NMOS has a p+ ring to VSS and every PMOS an n+ ring to its well's
-supply. The core measures 281.2 x 57.5 um (16169 um2).
+the six drawn leaf cells in one row (tm_input, trigger_latch, observe,
+rc_detector, hold_timer, clamp_driver) and joins them by metal3 tracks in a
+channel above the row. INV1 at the right edge of trigger_latch and its
+replica at the left edge of observe are drawn by one procedure and sit side
+by side. R_DET is one group of six segments with a dummy at each end, and
+C_DET is one MIM block. RT, RG and RW are drawn the same way. Every NMOS has
+a p+ ring to VSS and every PMOS an n+ ring to its well's supply. The core
+measures 445.2 x 63.5 um (28270 um2, as `signoff run
+signoff/trigger_core.toml` prints it). Its cells measure:
+
+| Cell | Width x height (um) | Area (um2) |
+|---|---|---|
+| tm_input | 56.0 x 43.0 | 2408 |
+| trigger_latch | 26.9 x 24.0 | 646 |
+| observe | 46.3 x 24.0 | 1111 |
+| rc_detector | 96.0 x 43.0 | 4128 |
+| hold_timer | 95.0 x 43.0 | 4085 |
+| clamp_driver | 125.0 x 43.0 | 5375 |
 
 ![Trigger core layout](doc/plots/trigger_core_layout.png)
 
@@ -70,15 +98,19 @@ The layout picture is drawn from the built GDS by doc/plot_layout.py
 
 Every figure below comes from `signoff run signoff/vdd5_clamp.toml`, with
 the trigger core drawn and extracted (capacitance only) and the clamp array
-schematic under its estimated bus and gate-line loads. The latch rows come
-from a block bench of the schematic leaf cells (trigger_latch and
-clamp_driver), since the extracted core is flat. The rows model_peak and
-detector_tau come from the model bench, whose block decks run the extracted
-core. signoff's values.csv marks every row "schematic" because the clamp
-array is simulated from its schematic; the cells file of each run shows the
-trigger core extracted by Magic. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V,
--40 C, high R and C) and ff_hot (5.5 V, 105 C, low R and C). Where a row runs
-at both temperature ends or over mismatch samples, the worse value is shown.
+schematic under its estimated bus and gate-line loads. The latch and replica
+rows come from block benches of the schematic leaf cells, since the
+extracted core is flat. The rows model_peak and detector_tau come from the
+model bench, whose block decks run the extracted core. signoff's values.csv
+marks every row "schematic" because the clamp array is simulated from its
+schematic; the cells file of each run shows the trigger core extracted by
+Magic. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C, high R and C)
+and ff_hot (5.5 V, 105 C, low R and C). Where a row runs at both temperature
+ends, at two supply limits or over mismatch samples, the worse value is
+shown. Clamp current in the step, glitch and new rows counts all that the
+array takes from VDD5 (channel, impact-ionisation substrate current, GIDL
+and drain junction, displacement excluded); ramp_current and tm_current keep
+the channel current that the specification states.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -87,60 +119,110 @@ at both temperature ends or over mismatch samples, the worse value is shown.
 | tlp_peak (1 A) | at most 7.0 V | 4.22 | 4.33 | 4.11 |
 | tlp_current | at least 1.0 A | 1.056 | 1.053 | 1.058 |
 | tlp_stretch (1.5 A, not judged) | at most 6.5 V | 5.09 | 4.90 | 5.38 |
-| step_on_time | at least 300 ns | 1637 | 1796 | 1470 |
-| step_release | at most 5.0 us | 1.78 | 1.89 | 1.69 |
-| ramp_current | at most 100 uA | 0.29 | 0.0036 | 7.0 |
+| step_on_time | at least 300 ns | 2151 | 1899 | 2306 |
+| step_release | at most 5.0 us | 2.32 | 2.02 | 2.54 |
+| ramp_current | at most 100 uA | 0.0041 | 0.0000031 | 0.65 |
 | powerup_latch | 0 | 0 | 0 | 0 |
 | glitch_latch (30 samples) | 0 | 0 | 0 | 0 |
 | glitch_settle (30 samples) | at most 200 ns | 0 | 0 | 0 |
-| tm_current | at most 50 uA | 0.33 | 0.0048 | 5.6 |
-| tm_observe | at most 50 ns | 1.7 | 4.4 | 1.1 |
+| tm_current | at most 50 uA | 0.16 | 0.0013 | 3.8 |
+| tm_observe | at most 50 ns | 5.5 | 5.9 | 2.3 |
 | leakage | at most 2 uA | | | 0.70 |
 | quiescent | at most 5 uW | 0.021 | | |
-| model_peak (model against transistors, 1 A TLP peak) | at most 5 % | 0.0006 | 0.0006 | 0.0007 |
+| model_peak (model against transistors, 1 A TLP peak) | at most 5 % | 0.007 | 0.006 | 0.008 |
 
-The trigger
-core's own configuration, signoff/trigger_core.toml, passes DRC (the kit's
-KLayout deck and Magic's full rules), LVS and its one row:
+tm_observe is timed from the replica's output (REP), where the detector's
+state first shows, to TRIG_OBS, so the replica and both VDD5 inverters are
+inside it.
+
+The trigger core's own configuration, signoff/trigger_core.toml, passes DRC
+(the kit's KLayout deck and Magic's full rules), LVS and its one row:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trigger_delay (VDD5 at 1.5 V to GATE at 2.5 V, 2 kV HBM, -40 and 105 C) | at most 0.9 ns | 0.76 | 0.78 | 0.74 |
+| trigger_delay (VDD5 at 1.5 V to GATE at 2.5 V, 2 kV HBM, -40 and 105 C) | at most 0.9 ns | 0.85 | 0.88 | 0.82 |
 
 The project adds rows of its own for cases found in review:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| step_sets (latch set events in the step) | at most 1 | 1 | 1 | 1 |
-| decoupled_release (step into 33 nF) | at most 5.0 us | 2.02 | 2.12 | 1.96 |
+| step_sets (latch decisions in the step) | at most 1 | 1 | 1 | 1 |
+| decoupled_release (step into 33 nF) | at most 5.0 us | 2.47 | 2.16 | 2.72 |
 | decoupled_sets | at most 1 | 1 | 1 | 1 |
-| limited_release (100 mA into 47 nF) | at most 5.0 us | 3.26 | 3.35 | 3.27 |
+| limited_release (100 mA into 47 nF) | at most 5.0 us | 2.39 | 2.39 | 2.70 |
 | limited_sets | at most 1 | 1 | 1 | 1 |
-| observe_unpowered (TRIG_OBS peak, VDD5 absent) | at most 0.2 V | 3e-7 | 3e-7 | 3e-7 |
-| fast_ramp_dis (DIS peak, 50 ns ramp, TM floating) | at most 0.5 V | 0.15 | 0.16 | 0.13 |
-| fast_ramp_on_time | at least 300 ns | 1386 | 1417 | 1381 |
-| hbm_dis, tlp_dis, tlp15_dis (DIS peak) | at most 0.5 V | 0.22 | 0.22 | 0.22 |
-| hbm8k_dis (8 kV, VDD18 floating) | at most 0.5 V | 0.29 | 0.29 | 0.29 |
+| observe_unpowered (TRIG_OBS peak, VDD5 absent) | at most 0.2 V | 6e-7 | 4e-7 | 6e-7 |
+| fast_ramp_dis (DIS peak, 50 ns ramp, TM floating) | at most 0.5 V | 0.16 | 0.18 | 0.15 |
+| fast_ramp_on_time | at least 300 ns | 3307 | 3363 | 3240 |
+| hbm_dis, tlp_dis, tlp15_dis (DIS peak) | at most 0.5 V | 0.25 | 0.25 | 0.25 |
+| hbm8k_dis (8 kV, VDD18 floating) | at most 0.5 V | 0.33 | 0.33 | 0.33 |
 | hbm8k_late (VDD5 after 200 ns) | at most 7.0 V | 5.31 | 5.44 | 5.18 |
-| hbm8k_vdd18_dis (8 kV, VDD18 up) | at most 0.5 V | 0.29 | 0.29 | 0.29 |
+| hbm8k_vdd18_dis (8 kV, VDD18 up) | at most 0.5 V | 0.33 | 0.33 | 0.33 |
 | hbm8k_vdd18_late | at most 7.0 V | 5.31 | 5.44 | 5.18 |
-| tlp_vdd18_dis (1 A, VDD18 up) | at most 0.5 V | 0.20 | 0.19 | 0.20 |
+| tlp_vdd18_dis (1 A, VDD18 up) | at most 0.5 V | 0.22 | 0.22 | 0.22 |
 | tlp_vdd18_peak | at most 7.0 V | 4.22 | 4.33 | 4.11 |
 | detector_tau (model bench, extracted core) | 0.55 to 0.95 us | 0.73 | 0.87 | 0.60 |
-| latch_set_lag_2v2, _5v5 | at most 1.6 V | 1.31 | 1.46 | 1.12 |
-| latch_reset_lag_2v2, _5v5 | at least 0.4 V | 0.51 | 0.50 | 0.53 |
-| latch_hysteresis_2v2, _5v5 | at least 0.15 V | 0.175 | 0.188 | 0.156 |
-| fast_ramp_dis_mismatch (30 samples) | at most 0.5 V | 0.15 | 0.16 | 0.14 |
-| tm_observe_mismatch (30 samples) | at most 50 ns | 4.2 | 4.4 | 4.1 |
+| latch_set_lag_2v2, _5v5 | at most 1.6 V | 1.31 | 1.46 | 1.13 |
+| latch_reset_lag_2v2, _5v5 | at least 0.4 V | 0.45 | 0.46 | 0.47 |
+| latch_hysteresis_2v2, _5v5 | at least 0.15 V | 0.177 | 0.193 | 0.157 |
+| fast_ramp_dis_mismatch (30 samples) | at most 0.5 V | 0.17 | 0.18 | 0.15 |
+| tm_observe_mismatch (30 samples) | at most 50 ns | 6.2 | 6.3 | 5.2 |
 | step_sets_mismatch (30 samples) | at most 1 | 1 | 1 | 1 |
-| step_release_mismatch (30 samples) | at most 5.0 us | 1.82 | 1.94 | 1.71 |
+| step_release_mismatch (30 samples) | at most 5.0 us | 2.44 | 2.15 | 2.67 |
+| replica_match (INV1 and replica trip lags, 30 samples) | at most 0.15 V | 0.049 | 0.056 | 0.040 |
+| glitch1v_sets (1.0 V glitch on 5.5 V, 30 samples) | 0 | 0 | 0 | 0 |
+| weak_supply_release (3 and 10 mA into 1 nF) | at most 5.0 us | 3.11 | 3.13 | 3.37 |
+| weak_supply_sets | at most 1 | 1 | 1 | 1 |
 
 Two budgets of the plan are missed while their rows hold. Leakage at ff_hot
 is 0.70 uA against a budget of 0.5 uA (limit 2 uA). The set lag at ff_hot
 and 2.2 V is 0.81 V against the budget's floor of 0.9 V. It follows INV1's
 PMOS threshold, and the glitch rows under mismatch at every corner are its
-test (doc/notes/latch_hysteresis.rst). The crossings of the specification's
-ranges (`make crossings`, schematic) are in doc/crossings.rst.
+test (doc/notes/latch_hysteresis.rst). The hysteresis at ff_hot and 5.5 V
+(0.157 V) and the trigger delay at ss_cold and 105 C (0.88 ns) are met with
+little margin. The crossings of the specification's ranges (`make
+crossings`, schematic) are in doc/crossings.rst; they were not run again on
+this revision.
+
+### Powered rail
+
+A 1 A line (57 V behind 50 ohm, 10 ns rise) is switched onto VDD5 held at
+5.5 V through 10 ohm, with a 100 ns flat top (powered_zap) and with a 1 us
+flat top followed 2 us later by a second 100 ns line (powered_zap_long).
+The rows run at every corner and both temperature ends.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| powered_zap_late (after the first 20 ns of the flat top) | at most 7.0 V | 4.49 | 4.58 | 4.40 |
+| powered_zap_release (from the line's end) | at most 5.0 us | 2.65 | 2.89 | 2.29 |
+| powered_zap_long_late (both lines) | at most 7.0 V | 4.49 | 4.58 | 4.40 |
+| powered_zap_long_release (from the second line's end) | at most 5.0 us | 2.41 | 2.91 | 2.29 |
+| powered_zap_edge (pending) | at most 7.0 V | 8.08 | 8.18 | 7.84 |
+| powered_zap_long_edge (pending) | at most 7.0 V | 8.19 | 8.21 | 7.97 |
+
+The edge rows stand in signoff/pending. The latch may not commit before the
+rail is 1.0 V above its supply, since a 1.0 V glitch must not set it, and
+the drive from a decision to a conducting gate takes at least the trigger
+delay, so the edge needs 7.2 V even with an instant decision (note on the
+powered-rail edge, with the three recorded attempts). The block bench
+decision (`make printed`, schematic leaf cells) ramps VDD5 from 5.5 V at
+0.9 V/ns with DETN held by C_DET and gives the pieces of the sum:
+
+| Corner | Lag as the gate starts to move (V) | Gate 0.5 to 2.5 V (ns) | 5.5 V + lag + 0.9 V/ns x time (V) | Edge peak, powered_zap (V) |
+|---|---|---|---|---|
+| tt | 2.19 | 0.28 | 7.94 | 8.08 |
+| ss_cold | 2.26 | 0.31 | 8.03 | 8.18 |
+| ff_hot | 2.11 | 0.30 | 7.89 | 7.84 |
+
+The latch decides on a fast edge at about twice its static set lag, since
+INV1 gains overdrive only at the rail's slew.
+
+The bench glitch15 (`make printed`, extracted core) puts a 1.5 V step with
+2 ns edges on the 5.5 V rail behind 1 ohm, then ten 1.5 V pulses of 0.5 us
+at a 1 us period. At tt and ss_cold the latch does not decide (clamp current
+below 1 uA). At ff_hot the step fires the clamp once (settled 582 ns after
+the step) and the train once, with a mean clamp current of 26 mA over the
+train.
 
 ## Model
 
@@ -151,9 +233,10 @@ I-V, around the rail equation C dV/dt = I_source - I_clamp. The command bench
 `model` (model/extract.py) takes every parameter from block decks of the
 extracted core and the array at the corner, runs the transistor TLP beside
 the model's, and prints the error in the peak with the model's own figures.
-The TLP peak agrees within 0.001 % at every corner (it is set on the flat
+The TLP peak agrees within 0.01 % at every corner (it is set on the flat
 top by the array's I-V), the 2 kV HBM peak within 0.4 %, and the 10 ohm
-step's on-time and release within 2 %. The model maps false triggering over
+step's on-time and release within 5 %. The model's driver has a second delay
+for a rail that rises from 0 V, where the decision enable SD is already up. The model maps false triggering over
 ramp rates and glitch trains (doc/false_trigger.rst); the datasheet is
 doc/datasheet.md.
 
@@ -207,19 +290,22 @@ and wired views into build/, `make layout` draws the trigger core into
 build/layout/, `make plots` redraws the two pictures in doc/plots,
 `make tm-early` runs the tm_early bench (TM released 0.2 us after the
 overstress ramp) at the three corners, and `make crossings` runs each block's
-shortest bench at the crossings of the specification's ranges. `make model`
+shortest bench at the crossings of the specification's ranges. `make
+printed` runs the two benches that print figures with no row, decision and
+glitch15, at the three corners. `make model`
 runs the model bench at the three corners and `make maps` draws the
 false-trigger maps and the TLP comparison from it. `make transistor-sweeps`
 (rail capacitance, current-limited supply, TLP ladder, powered-rail and
 reverse zaps) and `make false-trigger-transistor` (the transistor points of
-the maps) are the longer sweeps, with results in doc/. `make datasheet`
-writes the datasheet's results table from the last `make test`.
+the maps) are the longer sweeps, with results in doc/; they were run on the
+previous revision and not again on this one. `make datasheet` writes the
+datasheet's results table from the last `make test`.
 
 ## Files
 
 | Path | Content |
 |---|---|
-| xschem/ | leaf cells: rc_detector, trigger_latch, clamp_driver, observe, tm_input, clamp_unit |
+| xschem/ | leaf cells: rc_detector, trigger_latch, hold_timer, clamp_driver, observe, tm_input, clamp_unit |
 | spice/ | clamp_array, trigger_core, its estimated wire loads, vdd5_clamp (the IP) |
 | layout/ | Magic scripts of the drawn leaf cells and of the trigger core that joins them |
 | benches/ | ngspice decks, shared bench parts, figures.py (figures from each deck's raw file) |
