@@ -237,7 +237,8 @@ signoff/vdd5_clamp.toml`` on the repaired, extracted core unless marked.
      - Rows powered_zap_late and powered_zap_long_late: 4.40 to 4.58 V at
        every corner and both temperature ends. Releases 2.29 to 2.91 us. The
        planted fault bypass_without_flag (MB3 and MB2 gated by VSS) takes the
-       long zap to 7.8 V at tt and is caught by powered_zap_long_late.
+       long zap to 12.87 V at ff and -40 C and is caught by
+       powered_zap_long_late.
    * - T2
      - After a 100 ns zap on a powered rail the half-on clamp held the supply
        at 2.2 to 2.8 V for up to 0.7 us; 1.0 V (ff_hot) to 1.4 V (ss_cold)
@@ -246,8 +247,8 @@ signoff/vdd5_clamp.toml`` on the repaired, extracted core unless marked.
      - As T1: the gate moves only after a decision, and a set is a whole
        event of 1.4 us or more. Set lag and hysteresis kept at the signed-off
        values (INV2 at 8/4 um, keeper 0.42/1.2 um).
-     - glitch1v_sets: no decision in 30 samples at every corner. The 1.0 V
-       glitch draws 0.05 mA at most (ff_hot, schematic). The 1.5 V step and
+     - glitch1v_sets: no decision in 30 samples at every corner; the 1.0 V
+       glitch draws 0.07 mA at most (ff_hot). The 1.5 V step and
        train are printed by ``make printed`` (glitch15). The edge of the
        powered zap misses the 7.0 V target (7.84 to 8.18 V); the rows stand
        in signoff/pending with the analysis (note on the powered-rail edge).
@@ -285,8 +286,9 @@ signoff/vdd5_clamp.toml`` on the repaired, extracted core unless marked.
      - moderate
      - tm_observe is timed from the replica's output REP. A block bench
        (replica) prints INV1's and the replica's trip lags on one sweep.
-     - tm_observe 2.3 to 5.9 ns, 30 samples 5.2 to 6.3 ns; replica_match
-       0.040 to 0.056 V over 30 samples at every corner, against 0.15 V.
+     - tm_observe 2.3 to 5.9 ns, worst of 30 samples 5.2 to 6.3 ns;
+       replica_match worst 0.040 to 0.056 V over 30 samples at every corner,
+       against 0.15 V.
 
 The review of the change added U1 (edge peak against glitch immunity), U2
 (a one-shot shorter than the event), U4 (a false set draws amperes for the
@@ -308,11 +310,11 @@ Mismatch runs 30 fixed-seed samples at tt, ss_cold and ff_hot where matching
 matters, on the extracted core (block benches on the schematic leaf cells):
 
 - INV1 against its replica: tm_observe_mismatch, from REP to TRIG_OBS,
-  5.2 to 6.3 ns against 50 ns; replica_match, the difference of their trip
-  lags, 0.040 to 0.056 V against 0.15 V.
+  worst 5.2 to 6.3 ns over the three corners against 50 ns; replica_match,
+  the difference of their trip lags, worst 0.040 to 0.056 V against 0.15 V.
 - The latch on the 10 ohm step (step_sets_mismatch, step_release_mismatch):
-  one decision in every sample, release 2.15 to 2.67 us.
-- The qualifier (fast_ramp_dis_mismatch): DIS 0.149 to 0.178 V.
+  one decision in every sample, worst release 2.15 to 2.67 us.
+- The qualifier (fast_ramp_dis_mismatch): worst DIS 0.149 to 0.178 V.
 - The glitch rows of the specification: latch unset and no current above
   1 mA in every sample. The 1.0 V glitch (glitch1v_sets): no decision in any
   sample.

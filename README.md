@@ -36,10 +36,11 @@ starts the hold timer: the source follower MTS charges CT (2 pF) to VSS
 within a few nanoseconds, and RT (about 770 kohm) lets it down. While CT is
 above about an NMOS threshold, HON holds the driver on. A zap on a powered
 rail pulls VDD5 under the old DETN as soon as the clamp conducts, which
-resets the latch, so the clamp is then held by HON alone, for 1.6 to 2.2 us
-whatever the detector does. On an unpowered rail HOLD starts low, SD follows
-VDD5 from the first nanosecond and the timer starts charged, so the trigger
-is as fast as before.
+resets the latch, so the clamp is then held by HON alone, for 1.4 to 2.2 us
+after the set whatever the detector does (schematic, powered_zap_long). On
+an unpowered rail HOLD starts low, so SD follows VDD5 from the first
+nanosecond and the timer charges as the rail rises, and the trigger is as
+fast as before.
 
 After the latch has reset and the hold has ended, the bypass across R_DET
 ties DETN to VDD5 through a current-limited PMOS stack while the long-channel
@@ -242,10 +243,12 @@ doc/datasheet.md.
 
 The IP has no clocked logic, so the check's logic items (a bench around the
 model, the reset test in Icarus, the OpenROAD flow and a logic fault) do not
-apply. Three planted faults are caught: a hold branch gated by DET instead
+apply. Four planted faults are caught: a hold branch gated by DET instead
 of DIS (fails fast_ramp_dis), C_DET drawn at half its area (moves the
-model's tau to 0.31 to 0.45 us and fails detector_tau), and a missing via on
-R_DET's feed (fails LVS in signoff/trigger_core.toml).
+model's tau to 0.31 to 0.45 us and fails detector_tau), the detector bypass
+enabled without the set flag, its HON and GSB devices tied to VSS as the
+first cut had it (fails powered_zap_long_late), and a missing via on R_DET's
+feed (fails LVS in signoff/trigger_core.toml).
 
 ## Requirements
 
