@@ -68,6 +68,9 @@ $(BUILD)/spice/trigger_core_wired.spice: spice/trigger_core.spice spice/trigger_
 layout: $(BUILD)/layout/trigger_core.gds
 
 $(BUILD)/layout/trigger_latch.gds $(BUILD)/layout/observe.gds: layout/inv1.tcl
+# the scripts that source the drawing helpers
+$(patsubst %,$(BUILD)/layout/%.gds,rc_detector hold_timer clamp_driver tm_input trigger_core): \
+		layout/draw.tcl
 
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)

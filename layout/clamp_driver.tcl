@@ -65,29 +65,6 @@ proc column {x bottom top} {
     via via1 [expr {$x - 0.13}] [expr {$bottom + 0.1}] [expr {$x + 0.13}] [expr {$top - 0.1}]
 }
 
-# The six segments lie along x with segments 0 and 5 as dummies, and the
-# four in between are joined in series so that both ends come out on the
-# left pads of segments 1 and 4. Returns the segment centres.
-proc resistor_group {y} {
-    global res_x res_l res_pitch pad_outer pad_inner ring_metal
-    device res_high_po_0p35 "w 0.35 l $res_l nx 6 viagl 100 viagr 100" ppres $res_x $y 90
-    set left_outer [expr {$res_x - $pad_outer}]
-    set left_inner [expr {$res_x - $pad_inner}]
-    set right_inner [expr {$res_x + $pad_inner}]
-    set right_outer [expr {$res_x + $pad_outer}]
-    foreach segment {0 1 2 3 4 5} {
-        lappend centres [expr {$y + ($segment - 2.5) * $res_pitch}]
-    }
-    foreach {x0 x1} [list $left_outer $left_inner $right_inner $right_outer] {
-        rect m1 $x0 [expr {$y - $ring_metal}] $x1 [lindex $centres 0]
-        rect m1 $x0 [lindex $centres 5] $x1 [expr {$y + $ring_metal}]
-    }
-    foreach {x0 x1 lower} [list $right_inner $right_outer 1 $left_outer $left_inner 2 $right_inner $right_outer 3] {
-        rect m1 $x0 [expr {[lindex $centres $lower] - 0.125}] $x1 [expr {[lindex $centres [expr {$lower + 1}]] + 0.125}]
-    }
-    return $centres
-}
-
 units microns
 drc off
 load $cell -silent
@@ -224,8 +201,8 @@ rect m3 $hon_left_x [expr {$hon_track - 0.25}] [expr {$hon_drop_x + 0.25}] [expr
 set feed_x [expr {$res_x - $pad_outer + 0.3}]
 set rg_y [expr {$gb_y + 1.5 * $res_pitch}]
 set rw_y [expr {$rg_y - 6.76}]                         ;# rings 0.6 apart
-set rg [resistor_group $rg_y]
-set rw [resistor_group $rw_y]
+set rg [resistor_group $res_x $rg_y 6 $ring_metal right]
+set rw [resistor_group $res_x $rw_y 6 $ring_metal right]
 
 set y [lindex $rg 4]
 via via1 [expr {$feed_x - 0.2}] [expr {$y - 0.13}] [expr {$feed_x + 0.2}] [expr {$y + 0.13}]

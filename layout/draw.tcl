@@ -56,3 +56,46 @@ proc finish {stubs} {
     gds write $cell
     quit -noprompt
 }
+
+# A group of nx res_high_po_0p35 segments of length res_l turned to lie
+# along x, centred on (x, y), the outer two dummies. The dummies' end pads
+# are tied by metal1 to the ring's long sides (ring_metal off the centre),
+# and the segments between are joined in series at alternate ends, the
+# join of segments 1 and 2 at the end named by first (left or right), so
+# that the chain's ends are the pads of segments 1 and nx - 2. Returns the
+# segment centres.
+proc resistor_group {x y nx ring_metal first} {
+    global res_l res_pitch pad_outer pad_inner
+    device res_high_po_0p35 "w 0.35 l $res_l nx $nx viagl 100 viagr 100" ppres $x $y 90
+    set pads [dict create \
+        left [list [expr {$x - $pad_outer}] [expr {$x - $pad_inner}]] \
+        right [list [expr {$x + $pad_inner}] [expr {$x + $pad_outer}]]]
+    for {set segment 0} {$segment < $nx} {incr segment} {
+        lappend centres [expr {$y + ($segment - ($nx - 1) / 2.0) * $res_pitch}]
+    }
+    foreach side {left right} {
+        lassign [dict get $pads $side] x0 x1
+        rect m1 $x0 [expr {$y - $ring_metal}] $x1 [lindex $centres 0]
+        rect m1 $x0 [lindex $centres end] $x1 [expr {$y + $ring_metal}]
+    }
+    set side $first
+    for {set lower 1} {$lower < $nx - 2} {incr lower} {
+        lassign [dict get $pads $side] x0 x1
+        rect m1 $x0 [expr {[lindex $centres $lower] - 0.125}] $x1 [expr {[lindex $centres [expr {$lower + 1}]] + 0.125}]
+        set side [expr {$side eq "left" ? "right" : "left"}]
+    }
+    return $centres
+}
+
+# A square MIM of the given side with its top-left corner at (left, top),
+# its bottom plate brought down on metal3 to the VSS rail. Returns the
+# bottom edge of the plate.
+proc mim_on_vss {side left top} {
+    set x [expr {$left + $side / 2}]
+    set bottom [expr {$top - $side}]
+    device cap_mim_m3_1 "w $side l $side" mimcap $x [expr {$top - $side / 2}]
+    rect m3 [expr {$x - 8}] 0.4 [expr {$x + 8}] $bottom
+    via via2 [expr {$x - 7.5}] 0.8 [expr {$x + 7.5}] 2.2
+    via via1 [expr {$x - 7.5}] 0.8 [expr {$x + 7.5}] 2.2
+    return $bottom
+}

@@ -122,28 +122,9 @@ rect m1 0 [expr {$height - $rail}] $width $height
 # Eleven segments turned to lie along x, the outer two dummies. Segments 1
 # to 9 run from VSS at the right end of segment 1 to TS at the left end of
 # segment 9.
-device res_high_po_0p35 "w 0.35 l $res_l nx 11 viagl 100 viagr 100" ppres $res_x $res_y 90
-for {set segment 0} {$segment <= 10} {incr segment} {
-    set segment_y($segment) [expr {$res_y + ($segment - 5) * $res_pitch}]
-}
-set left_outer [expr {$res_x - $pad_outer}]
-set left_inner [expr {$res_x - $pad_inner}]
-set right_inner [expr {$res_x + $pad_inner}]
-set right_outer [expr {$res_x + $pad_outer}]
-
-foreach {x0 x1} [list $left_outer $left_inner $right_inner $right_outer] {
-    rect m1 $x0 [expr {$res_y - $ring_metal}] $x1 $segment_y(0)
-    rect m1 $x0 $segment_y(10) $x1 [expr {$res_y + $ring_metal}]
-}
-rect m1 $right_inner [expr {$res_y - $ring_metal}] $right_outer [expr {$segment_y(1) + 0.125}]
-for {set lower 1} {$lower < 9} {incr lower} {
-    if {$lower % 2} {
-        lassign [list $left_outer $left_inner] x0 x1
-    } else {
-        lassign [list $right_inner $right_outer] x0 x1
-    }
-    rect m1 $x0 [expr {$segment_y($lower) - 0.125}] $x1 [expr {$segment_y([expr {$lower + 1}]) + 0.125}]
-}
+set segment_y [resistor_group $res_x $res_y 11 $ring_metal left]
+# Segment 1's right pad, the VSS end, down to the ring's lower side
+rect m1 [expr {$res_x + $pad_inner}] [expr {$res_y - $ring_metal}] [expr {$res_x + $pad_outer}] [expr {[lindex $segment_y 1] + 0.125}]
 
 # The generator puts metal1 on the long sides of the ring only. A strap at
 # each end joins the top side to the VSS rail.
@@ -152,20 +133,13 @@ foreach x [list [expr {$res_x - $ring_edge}] [expr {$res_x + $ring_edge - 0.26}]
 }
 
 # TS along metal2 over the segments
-set ts_y $segment_y(9)
+set ts_y [lindex $segment_y 9]
 via via1 [expr {$ts_pad_x - 0.2}] [expr {$ts_y - 0.13}] [expr {$ts_pad_x + 0.2}] [expr {$ts_y + 0.13}]
 rect m2 [expr {$ts_pad_x - 0.25}] [expr {$ts_y - 0.2}] [expr {$stack_x + 0.35}] [expr {$ts_y + 0.2}]
 
 # CT
 
-set mim_x [expr {$mim_left + $mim / 2}]
-set mim_bottom [expr {$mim_top - $mim}]
-device cap_mim_m3_1 "w $mim l $mim" mimcap $mim_x [expr {$mim_top - $mim / 2}]
-
-# bottom plate down to the VSS rail
-rect m3 [expr {$mim_x - 8}] 0.4 [expr {$mim_x + 8}] $mim_bottom
-via via2 [expr {$mim_x - 7.5}] 0.8 [expr {$mim_x + 7.5}] 2.2
-via via1 [expr {$mim_x - 7.5}] 0.8 [expr {$mim_x + 7.5}] 2.2
+mim_on_vss $mim $mim_left $mim_top
 
 # The stack keeps its metal3 1.34 um or more clear of the MIM (capm.11).
 foreach type {via2 via3} {

@@ -42,37 +42,18 @@ rect m1 0 [expr {$height - $rail}] $width $height
 
 # The six segments are turned to lie along x, so the ring's long sides,
 # both with metal1 to VSS, run along the rails. Segments 0 and 5 are dummies.
-device res_high_po_0p35 "w 0.35 l $res_l nx 6 viagl 100 viagr 100" ppres $res_x $res_y 90
-foreach segment {0 1 2 3 4 5} {
-    set segment_y($segment) [expr {$res_y + ($segment - 2.5) * $res_pitch}]
-}
-set left_outer [expr {$res_x - $pad_outer}]
-set left_inner [expr {$res_x - $pad_inner}]
-set right_inner [expr {$res_x + $pad_inner}]
-set right_outer [expr {$res_x + $pad_outer}]
+# R_DET runs from the VDD5 feed on segment 1 to DETN on segment 4.
+lassign [resistor_group $res_x $res_y 6 $ring_metal right] - feed_y - - detn_y
 
-foreach {x0 x1} [list $left_outer $left_inner $right_inner $right_outer] {
-    rect m1 $x0 [expr {$res_y - $ring_metal}] $x1 $segment_y(0)
-    rect m1 $x0 $segment_y(5) $x1 [expr {$res_y + $ring_metal}]
-}
-foreach {x0 x1 lower} [list $right_inner $right_outer 1 $left_outer $left_inner 2 $right_inner $right_outer 3] {
-    rect m1 $x0 [expr {$segment_y($lower) - 0.125}] $x1 [expr {$segment_y([expr {$lower + 1}]) + 0.125}]
-}
-
-via via1 [expr {$vdd_x - 0.2}] [expr {$segment_y(1) - 0.13}] [expr {$vdd_x + 0.2}] [expr {$segment_y(1) + 0.13}]
-rect m2 [expr {$vdd_x - 0.25}] [expr {$segment_y(1) - 0.18}] [expr {$vdd_x + 0.25}] [expr {$height - 1.5}]
+via via1 [expr {$vdd_x - 0.2}] [expr {$feed_y - 0.13}] [expr {$vdd_x + 0.2}] [expr {$feed_y + 0.13}]
+rect m2 [expr {$vdd_x - 0.25}] [expr {$feed_y - 0.18}] [expr {$vdd_x + 0.25}] [expr {$height - 1.5}]
 via via1 [expr {$vdd_x - 0.2}] [expr {$height - $rail + 0.5}] [expr {$vdd_x + 0.2}] [expr {$height - 2.0}]
-via via1 [expr {$detn_x - 0.2}] [expr {$segment_y(4) - 0.13}] [expr {$detn_x + 0.2}] [expr {$segment_y(4) + 0.13}]
-rect m2 [expr {$detn_x - 0.3}] [expr {$segment_y(4) - 0.18}] [expr {$detn_x + 0.3}] $height
+via via1 [expr {$detn_x - 0.2}] [expr {$detn_y - 0.13}] [expr {$detn_x + 0.2}] [expr {$detn_y + 0.13}]
+rect m2 [expr {$detn_x - 0.3}] [expr {$detn_y - 0.18}] [expr {$detn_x + 0.3}] $height
 
 # C_DET
 
-set mim_x [expr {$mim_left + $mim / 2}]
-set mim_bottom [expr {$mim_top - $mim}]
-device cap_mim_m3_1 "w $mim l $mim" mimcap $mim_x [expr {$mim_top - $mim / 2}]
-rect m3 [expr {$mim_x - 8}] 0.4 [expr {$mim_x + 8}] $mim_bottom
-via via2 [expr {$mim_x - 7.5}] 0.8 [expr {$mim_x + 7.5}] 2.2
-via via1 [expr {$mim_x - 7.5}] 0.8 [expr {$mim_x + 7.5}] 2.2
+set mim_bottom [mim_on_vss $mim $mim_left $mim_top]
 set y [expr {$mim_bottom + 8}]
 rect m4 [expr {$detn_x - 0.5}] [expr {$y - 0.5}] [expr {$mim_left + 1}] [expr {$y + 0.5}]
 via via3 [expr {$detn_x - 0.3}] [expr {$y - 0.4}] [expr {$detn_x + 0.3}] [expr {$y + 0.4}]
