@@ -4,8 +4,11 @@
 .include $ROOT/benches/powered_pads.inc
 
 * The rail comes up over 10 us and settles. A 1.5 V step with 2 ns edges
-* lasts 5 us, then ten 0.5 us pulses of 1.5 V follow at a 1 us period.
-vvdd5 supply 0 pwl(0 0 10u 5.5 15u 5.5 15.002u 7.0 20u 7.0 20.002u 5.5 25u 5.5 25.002u 7.0 25.5u 7.0 25.502u 5.5 26u 5.5 26.002u 7.0 26.5u 7.0 26.502u 5.5 27u 5.5 27.002u 7.0 27.5u 7.0 27.502u 5.5 28u 5.5 28.002u 7.0 28.5u 7.0 28.502u 5.5 29u 5.5 29.002u 7.0 29.5u 7.0 29.502u 5.5 30u 5.5 30.002u 7.0 30.5u 7.0 30.502u 5.5 31u 5.5 31.002u 7.0 31.5u 7.0 31.502u 5.5 32u 5.5 32.002u 7.0 32.5u 7.0 32.502u 5.5 33u 5.5 33.002u 7.0 33.5u 7.0 33.502u 5.5 34u 5.5 34.002u 7.0 34.5u 7.0 34.502u 5.5)
+* lasts 5 us; then the train source, in series with the supply as in the
+* false-trigger sweep's train deck, adds ten 0.5 us pulses of 1.5 V at a
+* 1 us period, so the pulses ride on 5.5 V and see the same 1 ohm.
+vvdd5 base 0 pwl(0 0 10u 5.5 15u 5.5 15.002u 7.0 20u 7.0 20.002u 5.5)
+vtrain supply base pulse(0 1.5 25u 2n 2n 0.498u 1u 10)
 rvdd5 supply VDD5 1
 
 .control

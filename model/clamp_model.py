@@ -314,8 +314,9 @@ def simulate(parameters, source, duration, step, rail_capacitance=BENCH_RAIL):
 
     The gate follows the rail while the latch is set (after the driver's
     delay, which is shorter on a rail that has not yet stood above HOLD_RAIL
-    with the latch unset, since SD is then already up). Once it resets, the gate leaves the rail after the release delay
-    and falls as C_gate dVg/dt = C_miller dV/dt - I_pulldown. From the reset
+    with the latch unset, since SD is then already up). Once it resets, the
+    gate leaves the rail after the release delay and falls as
+    C_gate dVg/dt = C_miller dV/dt - I_pulldown. From the reset
     until the release the bypass holds DETN at the rail.
     """
     p = parameters
