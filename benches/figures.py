@@ -274,7 +274,7 @@ def latch_sets(data, start=0.0, end=np.inf):
 
     SD enables the driver and starts the hold. A decision cut short by the
     clamp pulling the rail down can leave SD well below half the rail while
-    MN2E and MTS already conduct, so the count takes the lower level.
+    MN2E and the timer's set already conduct, so the count takes the lower level.
     """
     time = vector(data, "time")
     window = (time >= start) & (time < end)
@@ -471,16 +471,55 @@ def powered_zap(data):
         "release_us": 0.0 if release is None else (release - end) * 1e6,
         "sets": latch_sets(data, pulses[0][0] - 5e-9),
         "low_us": float(np.sum(np.diff(time[after])[below])) * 1e6,
+        "least_v": float(np.min(vdd5[after])),
     }
     if len(pulses) > 1:
         figures["second_peak_v"] = edges[1]
     return figures
 
 
-def weak_supply(data):
+def first_decision(data):
+    """Instant of the first decision that latch_sets counts, None if there is none."""
     time = vector(data, "time")
+    difference = vector(data, "v(xdut.xcore.sd)") - vector(data, "v(vdd5)") / 5
+    if difference[0] > 0.1:
+        return time[0]
+    rises = crossings(time, difference, 0.1, "rise")
+    return rises[0] if rises.size else None
+
+
+def weak_supply(data):
+    """Release from the supply's start, latch decisions, and the terms of the release.
+
+    The release is split at the first decision, the end of the hold (HON
+    last above half of VDD5) and the later of that end and SET's last fall
+    below half of VDD5. On a rail of about 1 V the latch can outlast the
+    hold, so latch_us, the time SET stays up after the hold, is a fourth
+    term. Together decision_us, hold_us, latch_us and fall_us add up to
+    release_us. A HON that never rises after the decision gives a hold of
+    zero. With no decision or no release every term is 0. fall_us is
+    negative when the clamp current drops below 1 mA before SET falls.
+    """
+    time = vector(data, "time")
+    half = vector(data, "v(vdd5)") / 2
+    hon = vector(data, "v(xdut.xcore.hon)") - half
+    set_end = last_above(time, vector(data, "v(xdut.xcore.set)") - half, 0.0)
     release = last_above(time, clamp_current(data), 1e-3)
-    return {"release_us": 0.0 if release is None else release * 1e6, "sets": latch_sets(data)}
+    decision = first_decision(data)
+    figures = {"release_us": 0.0 if release is None else release * 1e6, "sets": latch_sets(data),
+               "decision_us": 0.0, "hold_us": 0.0, "latch_us": 0.0, "fall_us": 0.0}
+    if decision is None or release is None:
+        return figures
+
+    hold_end = last_above(time, hon, 0.0, decision)
+    if hold_end is None:
+        hold_end = decision
+    fall_start = hold_end if set_end is None else max(hold_end, set_end)
+    figures["decision_us"] = decision * 1e6
+    figures["hold_us"] = (hold_end - decision) * 1e6
+    figures["latch_us"] = (fall_start - hold_end) * 1e6
+    figures["fall_us"] = (release - fall_start) * 1e6
+    return figures
 
 
 def decision(data, slew=0.9e9, supply=5.5):
@@ -500,6 +539,26 @@ def decision(data, slew=0.9e9, supply=5.5):
     lag_v = float(np.interp(start[0], time, lag))
     decision_ns = (driven[0] - start[0]) * 1e9
     return {"lag_v": lag_v, "decision_ns": decision_ns, "edge_estimate_v": supply + lag_v + slew * decision_ns * 1e-9}
+
+
+def hold(data):
+    """Hold from the decision: SD rising through half of VDD5 to HON's last fall through it.
+
+    The hold is 0 when HON never rises after the decision. A hold that has
+    not ended by the end of the run is a fault of the timer, not a long
+    hold, so it fails.
+    """
+    time = vector(data, "time")
+    half = vector(data, "v(vdd5)") / 2
+    starts = crossings(time, vector(data, "v(sd)") - half, 0.0, "rise")
+    if starts.size == 0:
+        raise MeasureError("SD never rises, no decision")
+    hon = vector(data, "v(hon)") - half
+    if hon[-1] > 0:
+        raise MeasureError("HON is still high at the end of the run, the hold never ends")
+    ends = crossings(time, hon, 0.0, "fall")
+    ends = ends[ends > starts[0]]
+    return {"hold_us": (ends[-1] - starts[0]) * 1e6 if ends.size else 0.0}
 
 
 # REPLICA
@@ -593,6 +652,7 @@ BENCHES = {
     "powered_zap_long": powered_zap,
     "weak_supply": weak_supply,
     "decision": decision,
+    "hold": hold,
     "replica": replica,
     "tm": test_mode,
     "tm_early": test_mode_early,

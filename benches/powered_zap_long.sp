@@ -7,9 +7,11 @@
 vvdd5 supply 0 pwl(0 0 20u 5.5)
 rvdd5 supply VDD5 10
 
-* 57 V open circuit behind 50 ohm. The second line comes 2 us after the
-* first ends, inside the bypass window.
-vtlp tlp 0 pwl(0 0 25u 0 25.01u 57 26.01u 57 26.02u 0 28.02u 0 28.03u 57 28.13u 57 28.14u 0)
+* 57 V open circuit behind 50 ohm by default, v_line for the rows over the
+* line's amplitude. The second line comes 2 us after the first ends, inside
+* the bypass window.
+.param v_line=57
+vtlp tlp 0 pwl(0 0 25u 0 25.01u {v_line} 26.01u {v_line} 26.02u 0 28.02u 0 28.03u {v_line} 28.13u {v_line} 28.14u 0)
 rtlp tlp line 50
 stlp line VDD5 relay 0 relay
 vrelay relay 0 pwl(0 0 24.9995u 0 25.0005u 1 26.0195u 1 26.0205u 0 28.0195u 0 28.0205u 1 28.1395u 1 28.1405u 0)

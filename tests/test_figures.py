@@ -396,6 +396,17 @@ def test_powered_zap_takes_the_higher_edge_in_either_order(first, second):
     assert result["release_us"] == pytest.approx(1.5, abs=0.001)
     assert result["sets"] == 2
     assert result["low_us"] == pytest.approx(0.5, abs=0.001)
+    assert result["least_v"] == pytest.approx(2.0)
+
+
+def test_powered_zap_least_rail_counts_only_after_the_last_line():
+    data = powered_run(7.0, 7.0)
+    time = data["time"]
+    data["v(vdd5)"] = np.where((time > 1.2e-6) & (time < 1.3e-6), 0.5, data["v(vdd5)"])
+    data["v(vdd5)"] = np.where((time > 3.6e-6) & (time < 3.7e-6), 3.5, data["v(vdd5)"])
+    result = figures.powered_zap(data)
+    assert result["least_v"] == pytest.approx(2.0)
+    assert result["low_us"] == pytest.approx(0.6, abs=0.001)
 
 
 def test_powered_zap_late_peak_is_after_the_edge_window():
@@ -417,9 +428,11 @@ def test_powered_zap_refuses_a_line_cut_off_by_the_run():
 def test_weak_supply_release_and_sets():
     time = np.linspace(0, 20e-6, 20001)
     vdd5 = np.full(time.size, 5.5)
-    data = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.sd)": pulse(time, 1e-6, 2e-6, 5.5)}
+    data = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.sd)": pulse(time, 1e-6, 2e-6, 5.5),
+            "v(xdut.xcore.hon)": np.zeros(time.size), "v(xdut.xcore.set)": np.zeros(time.size)}
     result = figures.weak_supply(data | units(pulse(time, 0.5e-6, 3.2e-6, 0.01)))
-    assert result == {"release_us": pytest.approx(3.2, abs=0.002), "sets": 1}
+    assert result["release_us"] == pytest.approx(3.2, abs=0.002)
+    assert result["sets"] == 1
 
 
 def test_decision_lag_and_time():

@@ -474,5 +474,5 @@ L=18
 MF=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1750 -160 0 1 {name=p74 lab=VDD5}
+C {lab_pin.sym} 1750 -160 0 1 {name=p74 lab=VSS}
 C {lab_pin.sym} 1880 -40 0 1 {name=p75 lab=GSB}

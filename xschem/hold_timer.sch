@@ -4,34 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {RT, nine 87 um segments in series (about 770 kohm)} -620 -700 0 0 0.2 0.2 {}
-T {nine segments: RC about 1.5 us with CT} -620 -680 0 0 0.2 0.2 {}
-T {CT 2 pF (31 x 31 um MIM)} -300 -470 0 0 0.2 0.2 {}
-T {MSP W 8: SD follows VDD5 on an unpowered rail, so} -60 -560 0 0 0.2 0.2 {}
-T {DRV1 is enabled from the first nanosecond of a zap} -60 -540 0 0 0.2 0.2 {}
-T {MSN W 1: switch near 3.1 V at 5 V,} -60 -520 0 0 0.2 0.2 {}
-T {a shallow dip of HOLD does nothing} -60 -500 0 0 0.2 0.2 {}
-T {MTS W 30: charges CT to about 2.5 V in the ns before a powered rail collapses} 290 -520 0 0 0.2 0.2 {}
-T {source follower referred to VSS, and a} 290 -500 0 0 0.2 0.2 {}
-T {VDD5 collapse cannot take the charge back} 290 -480 0 0 0.2 0.2 {}
-T {MHL L 10, W 0.42: gate at VSS,} 640 -520 0 0 0.2 0.2 {}
-T {always on, weak load for MHD} 640 -500 0 0 0.2 0.2 {}
-T {MHD W 0.42: HB low while TS is above} 640 -140 0 0 0.2 0.2 {}
-T {about an NMOS threshold; narrow, so the few tenths of a volt that MTS leaks into CT on a 0.7 V rail start no hold} 640 -120 0 0 0.2 0.2 {}
-T {MIP W 2, MIN W 1: HON at full VDD5 swing} 990 -520 0 0 0.2 0.2 {}
-T {HON stays high for 1.4 us or more after a powered zap's set at every corner,} -60 -40 0 0 0.2 0.2 {}
-T {longer than a 1 us line on a powered rail} -60 -20 0 0 0.2 0.2 {}
-N -400 -570 -400 -550 {lab=t1}
-N -400 -490 -400 -470 {lab=t2}
-N -400 -410 -400 -390 {lab=t3}
-N -400 -330 -400 -310 {lab=t4}
-N -400 -250 -400 -230 {lab=t5}
-N -400 -170 -400 -150 {lab=t6}
-N -400 -90 -400 -70 {lab=t7}
-N -400 -10 -400 10 {lab=t8}
-N 20 -370 20 -280 {lab=SD}
-N 720 -370 720 -280 {lab=HB}
-N 1070 -370 1070 -280 {lab=HON}
+T {DECISION} -60 -700 0 0 0.3 0.3 {}
+T {START LATCH} 290 -700 0 0 0.3 0.3 {}
+T {TIMER} -620 -760 0 0 0.3 0.3 {}
+T {RT, nine 87 um segments (about 770 kohm), and CT set
+the hold: RT x CT x ln(TS at the start / MKT's trip)} -620 -730 0 0 0.2 0.2 {}
+T {CT 29 x 29 um MIM: hold about 2 us at ss_cold,
+1.4 us or more at ff_hot} -300 -560 0 0 0.2 0.2 {}
+T {MSP W 8: SD follows VDD5 on an unpowered rail, so
+DRV1 is enabled from the first nanosecond of a zap} -60 -650 0 0 0.2 0.2 {}
+T {MSN W 1: switch near 3.1 V at 5 V,
+a shallow dip of HOLD does nothing} -60 -150 0 0 0.2 0.2 {}
+T {MPC: follower that keeps CT charged to
+about VDD5 less a threshold while idle.
+It is off once the timer runs, and a
+collapsing rail cannot take the charge back} -300 -200 0 0 0.2 0.2 {}
+T {MDS W 4: RT discharges CT only while the timer
+runs, so the idle rail carries no current} -620 140 0 0 0.2 0.2 {}
+T {MRP1, MRN1 trip near a third of VDD5, and MRP2, MRN2 restore the
+level: a partial SD left by a glitch that does not set the latch
+never starts the timer} 60 -760 0 0 0.2 0.2 {}
+T {MST W 2: SD sets the latch within 0.2 ns, so a decision of
+0.5 ns starts a full hold however short SD is} 290 -150 0 0 0.2 0.2 {}
+T {MKN, MKT: keep QB low while the timer runs and CT is
+above about an NMOS threshold. The set wins over the
+end, so the clamp holds for the longer of latch and timer} 290 -90 0 0 0.2 0.2 {}
+T {RQ1-RQ4, about 340 kohm: pull QB up to end the hold and on power-up.
+A resistor still acts on a 1 V rail, where every PMOS is off at -40 C} 290 -760 0 0 0.2 0.2 {}
+T {MIP W 2, MIN W 1: HON at full VDD5 swing} 700 -650 0 0 0.2 0.2 {}
 C {iopin.sym} -800 -700 0 0 {name=p1 lab=VDD5}
 C {iopin.sym} -800 -670 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -800 -640 0 0 {name=p3 lab=HOLD}
@@ -93,10 +93,38 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -400 0 0 {name=CT
 model=cap_mim_m3_1
-W=31
-L=31
+W=29
+L=29
 MF=1
 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 200 0 0 {name=MDS
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -250 -250 0 0 {name=MPC
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MSP
 W=8
 L=0.5
@@ -125,37 +153,33 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 350 -250 0 0 {name=MTS
-W=30
-L=0.5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+C {sky130_fd_pr/res_high_po.sym} 350 -640 2 1 {name=RQ1
+W=0.35
+L=87
+model=res_high_po
 spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -250 0 0 {name=MHD
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 350 -560 2 1 {name=RQ2
+W=0.35
+L=87
+model=res_high_po
 spiceprefix=X
-}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -400 0 0 {name=MHL
-W=0.42
-L=10
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 350 -480 2 1 {name=RQ3
+W=0.35
+L=87
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 350 -400 2 1 {name=RQ4
+W=0.35
+L=87
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -400 0 0 {name=MRP1
+W=1
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -167,7 +191,21 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1050 -400 0 0 {name=MIP
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -250 0 0 {name=MRN1
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -400 0 0 {name=MRP2
 W=2
 L=0.5
 nf=1
@@ -181,7 +219,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1050 -250 0 0 {name=MIN
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -250 0 0 {name=MRN2
 W=1
 L=0.5
 nf=1
@@ -195,49 +233,166 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} -420 -600 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 350 -250 0 0 {name=MST
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 550 -250 0 0 {name=MKN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 550 -150 0 0 {name=MKT
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -400 0 0 {name=MIP
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -250 0 0 {name=MIN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} -400 -630 0 1 {name=p6 lab=TS}
 C {lab_pin.sym} -400 -570 0 1 {name=p7 lab=t1}
-C {lab_pin.sym} -420 -520 0 0 {name=p8 lab=VSS}
-C {lab_pin.sym} -400 -490 0 1 {name=p9 lab=t2}
-C {lab_pin.sym} -420 -440 0 0 {name=p10 lab=VSS}
-C {lab_pin.sym} -400 -410 0 1 {name=p11 lab=t3}
-C {lab_pin.sym} -420 -360 0 0 {name=p12 lab=VSS}
-C {lab_pin.sym} -400 -330 0 1 {name=p13 lab=t4}
-C {lab_pin.sym} -420 -280 0 0 {name=p14 lab=VSS}
-C {lab_pin.sym} -400 -250 0 1 {name=p15 lab=t5}
-C {lab_pin.sym} -420 -200 0 0 {name=p16 lab=VSS}
-C {lab_pin.sym} -400 -170 0 1 {name=p17 lab=t6}
-C {lab_pin.sym} -420 -120 0 0 {name=p18 lab=VSS}
-C {lab_pin.sym} -400 -90 0 1 {name=p19 lab=t7}
-C {lab_pin.sym} -420 -40 0 0 {name=p20 lab=VSS}
-C {lab_pin.sym} -400 -10 0 1 {name=p21 lab=t8}
-C {lab_pin.sym} -420 40 0 0 {name=p22 lab=VSS}
-C {lab_pin.sym} -400 -630 0 1 {name=p23 lab=TS}
-C {lab_pin.sym} -400 70 0 1 {name=p24 lab=VSS}
-C {lab_pin.sym} -250 -430 0 1 {name=p25 lab=TS}
-C {lab_pin.sym} -250 -370 0 1 {name=p26 lab=VSS}
-C {lab_pin.sym} 20 -430 0 1 {name=p27 lab=VDD5}
-C {lab_pin.sym} -20 -400 0 0 {name=p28 lab=HOLD}
-C {lab_pin.sym} 20 -400 0 1 {name=p29 lab=VDD5}
-C {lab_pin.sym} -20 -250 0 0 {name=p30 lab=HOLD}
-C {lab_pin.sym} 20 -220 0 1 {name=p31 lab=VSS}
-C {lab_pin.sym} 20 -250 0 1 {name=p32 lab=VSS}
-C {lab_pin.sym} 20 -325 0 1 {name=p33 lab=SD}
-C {lab_pin.sym} 330 -250 0 0 {name=p34 lab=SD}
-C {lab_pin.sym} 370 -220 0 1 {name=p35 lab=TS}
-C {lab_pin.sym} 370 -250 0 1 {name=p36 lab=VSS}
-C {lab_pin.sym} 370 -280 0 1 {name=p37 lab=VDD5}
-C {lab_pin.sym} 680 -250 0 0 {name=p38 lab=TS}
-C {lab_pin.sym} 720 -220 0 1 {name=p39 lab=VSS}
-C {lab_pin.sym} 720 -250 0 1 {name=p40 lab=VSS}
-C {lab_pin.sym} 720 -430 0 1 {name=p41 lab=VDD5}
-C {lab_pin.sym} 680 -400 0 0 {name=p42 lab=VSS}
-C {lab_pin.sym} 720 -400 0 1 {name=p43 lab=VDD5}
-C {lab_pin.sym} 720 -325 0 1 {name=p44 lab=HB}
-C {lab_pin.sym} 1070 -430 0 1 {name=p45 lab=VDD5}
-C {lab_pin.sym} 1030 -400 0 0 {name=p46 lab=HB}
-C {lab_pin.sym} 1070 -400 0 1 {name=p47 lab=VDD5}
-C {lab_pin.sym} 1030 -250 0 0 {name=p48 lab=HB}
-C {lab_pin.sym} 1070 -220 0 1 {name=p49 lab=VSS}
-C {lab_pin.sym} 1070 -250 0 1 {name=p50 lab=VSS}
-C {lab_pin.sym} 1070 -325 0 1 {name=p51 lab=HON}
+C {lab_pin.sym} -420 -600 0 0 {name=p8 lab=VSS}
+C {lab_pin.sym} -400 -550 0 1 {name=p9 lab=t1}
+C {lab_pin.sym} -400 -490 0 1 {name=p10 lab=t2}
+C {lab_pin.sym} -420 -520 0 0 {name=p11 lab=VSS}
+C {lab_pin.sym} -400 -470 0 1 {name=p12 lab=t2}
+C {lab_pin.sym} -400 -410 0 1 {name=p13 lab=t3}
+C {lab_pin.sym} -420 -440 0 0 {name=p14 lab=VSS}
+C {lab_pin.sym} -400 -390 0 1 {name=p15 lab=t3}
+C {lab_pin.sym} -400 -330 0 1 {name=p16 lab=t4}
+C {lab_pin.sym} -420 -360 0 0 {name=p17 lab=VSS}
+C {lab_pin.sym} -400 -310 0 1 {name=p18 lab=t4}
+C {lab_pin.sym} -400 -250 0 1 {name=p19 lab=t5}
+C {lab_pin.sym} -420 -280 0 0 {name=p20 lab=VSS}
+C {lab_pin.sym} -400 -230 0 1 {name=p21 lab=t5}
+C {lab_pin.sym} -400 -170 0 1 {name=p22 lab=t6}
+C {lab_pin.sym} -420 -200 0 0 {name=p23 lab=VSS}
+C {lab_pin.sym} -400 -150 0 1 {name=p24 lab=t6}
+C {lab_pin.sym} -400 -90 0 1 {name=p25 lab=t7}
+C {lab_pin.sym} -420 -120 0 0 {name=p26 lab=VSS}
+C {lab_pin.sym} -400 -70 0 1 {name=p27 lab=t7}
+C {lab_pin.sym} -400 -10 0 1 {name=p28 lab=t8}
+C {lab_pin.sym} -420 -40 0 0 {name=p29 lab=VSS}
+C {lab_pin.sym} -400 10 0 1 {name=p30 lab=t8}
+C {lab_pin.sym} -400 70 0 1 {name=p31 lab=TD}
+C {lab_pin.sym} -420 40 0 0 {name=p32 lab=VSS}
+C {lab_pin.sym} -250 -430 0 1 {name=p33 lab=TS}
+C {lab_pin.sym} -250 -370 0 1 {name=p34 lab=VSS}
+C {lab_pin.sym} -380 170 0 1 {name=p35 lab=TD}
+C {lab_pin.sym} -380 230 0 1 {name=p36 lab=VSS}
+C {lab_pin.sym} -420 200 0 0 {name=p37 lab=HON}
+C {lab_pin.sym} -380 200 0 1 {name=p38 lab=VSS}
+C {lab_pin.sym} -230 -280 0 1 {name=p39 lab=VDD5}
+C {lab_pin.sym} -230 -220 0 1 {name=p40 lab=TS}
+C {lab_pin.sym} -270 -250 0 0 {name=p41 lab=QB}
+C {lab_pin.sym} -230 -250 0 1 {name=p42 lab=VSS}
+C {lab_pin.sym} 20 -430 0 1 {name=p43 lab=VDD5}
+C {lab_pin.sym} 20 -370 0 1 {name=p44 lab=SD}
+C {lab_pin.sym} -20 -400 0 0 {name=p45 lab=HOLD}
+C {lab_pin.sym} 20 -400 0 1 {name=p46 lab=VDD5}
+C {lab_pin.sym} 20 -280 0 1 {name=p47 lab=SD}
+C {lab_pin.sym} 20 -220 0 1 {name=p48 lab=VSS}
+C {lab_pin.sym} -20 -250 0 0 {name=p49 lab=HOLD}
+C {lab_pin.sym} 20 -250 0 1 {name=p50 lab=VSS}
+C {lab_pin.sym} 350 -670 0 1 {name=p51 lab=VDD5}
+C {lab_pin.sym} 350 -610 0 1 {name=p52 lab=q1}
+C {lab_pin.sym} 330 -640 0 0 {name=p53 lab=VSS}
+C {lab_pin.sym} 350 -590 0 1 {name=p54 lab=q1}
+C {lab_pin.sym} 350 -530 0 1 {name=p55 lab=q2}
+C {lab_pin.sym} 330 -560 0 0 {name=p56 lab=VSS}
+C {lab_pin.sym} 350 -510 0 1 {name=p57 lab=q2}
+C {lab_pin.sym} 350 -450 0 1 {name=p58 lab=q3}
+C {lab_pin.sym} 330 -480 0 0 {name=p59 lab=VSS}
+C {lab_pin.sym} 350 -430 0 1 {name=p60 lab=q3}
+C {lab_pin.sym} 350 -370 0 1 {name=p61 lab=QB}
+C {lab_pin.sym} 330 -400 0 0 {name=p62 lab=VSS}
+C {lab_pin.sym} 120 -430 0 1 {name=p63 lab=VDD5}
+C {lab_pin.sym} 120 -370 0 1 {name=p64 lab=sdb}
+C {lab_pin.sym} 80 -400 0 0 {name=p65 lab=SD}
+C {lab_pin.sym} 120 -400 0 1 {name=p66 lab=VDD5}
+C {lab_pin.sym} 120 -280 0 1 {name=p67 lab=sdb}
+C {lab_pin.sym} 120 -220 0 1 {name=p68 lab=VSS}
+C {lab_pin.sym} 80 -250 0 0 {name=p69 lab=SD}
+C {lab_pin.sym} 120 -250 0 1 {name=p70 lab=VSS}
+C {lab_pin.sym} 220 -430 0 1 {name=p71 lab=VDD5}
+C {lab_pin.sym} 220 -370 0 1 {name=p72 lab=sdr}
+C {lab_pin.sym} 180 -400 0 0 {name=p73 lab=sdb}
+C {lab_pin.sym} 220 -400 0 1 {name=p74 lab=VDD5}
+C {lab_pin.sym} 220 -280 0 1 {name=p75 lab=sdr}
+C {lab_pin.sym} 220 -220 0 1 {name=p76 lab=VSS}
+C {lab_pin.sym} 180 -250 0 0 {name=p77 lab=sdb}
+C {lab_pin.sym} 220 -250 0 1 {name=p78 lab=VSS}
+C {lab_pin.sym} 370 -280 0 1 {name=p79 lab=QB}
+C {lab_pin.sym} 370 -220 0 1 {name=p80 lab=VSS}
+C {lab_pin.sym} 330 -250 0 0 {name=p81 lab=sdr}
+C {lab_pin.sym} 370 -250 0 1 {name=p82 lab=VSS}
+C {lab_pin.sym} 570 -280 0 1 {name=p83 lab=QB}
+C {lab_pin.sym} 570 -220 0 1 {name=p84 lab=kk}
+C {lab_pin.sym} 530 -250 0 0 {name=p85 lab=HON}
+C {lab_pin.sym} 570 -250 0 1 {name=p86 lab=VSS}
+C {lab_pin.sym} 570 -180 0 1 {name=p87 lab=kk}
+C {lab_pin.sym} 570 -120 0 1 {name=p88 lab=VSS}
+C {lab_pin.sym} 530 -150 0 0 {name=p89 lab=TS}
+C {lab_pin.sym} 570 -150 0 1 {name=p90 lab=VSS}
+C {lab_pin.sym} 820 -430 0 1 {name=p91 lab=VDD5}
+C {lab_pin.sym} 820 -370 0 1 {name=p92 lab=HON}
+C {lab_pin.sym} 780 -400 0 0 {name=p93 lab=QB}
+C {lab_pin.sym} 820 -400 0 1 {name=p94 lab=VDD5}
+C {lab_pin.sym} 820 -280 0 1 {name=p95 lab=HON}
+C {lab_pin.sym} 820 -220 0 1 {name=p96 lab=VSS}
+C {lab_pin.sym} 780 -250 0 0 {name=p97 lab=QB}
+C {lab_pin.sym} 820 -250 0 1 {name=p98 lab=VSS}
