@@ -1,6 +1,6 @@
 Hold timer and driver started by a short decision on a collapsing rail
 
-* The rail comes up to 5.5 V and settles. A zap then lifts it to 7 V in
+* The rail comes up to idle_v (5.5 V) and settles. A zap then lifts it to 7 V in
 * 2 ns, the latch decides for pulse_ns (SET high, HOLD low), and the rail
 * collapses to floor_v within 5 ns as the clamp conducts: 3 V on a stiff
 * supply, 1 V on a current-limited one. The array is the driver's load.
@@ -8,10 +8,10 @@ Hold timer and driver started by a short decision on a collapsing rail
 .include $ROOT/build/xschem/clamp_driver.spice
 .include $ROOT/spice/clamp_array.spice
 
-.param pulse_ns=1 floor_v=3
+.param pulse_ns=1 floor_v=3 idle_v=5.5
 .param start=6u
 
-vvdd5 supply 0 pwl(0 0 5u 5.5 {start} 5.5 {start + 2n} 7 {start + 3n} 7 {start + 8n} {floor_v})
+vvdd5 supply 0 pwl(0 0 5u {idle_v} {start} {idle_v} {start + 2n} 7 {start + 3n} 7 {start + 8n} {floor_v})
 rvdd5 supply vdd5 0.1
 
 * DECISION

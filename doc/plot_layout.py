@@ -19,7 +19,8 @@ def main():
     view.load_layer_props(LAYERS)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(PNG, 1200, 330)
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(PNG, 1200, round(1200 * box.height() / box.width()) + 60)
     print(f"wrote {PNG}")
     return 0
 

@@ -1,5 +1,5 @@
 set cell clamp_driver
-set width 125.0
+set width 81.0
 set height 43.0
 set rail 6.0                     ;# both rails carry the clamp gate charge
 set nmos_bottom 6.6
@@ -19,11 +19,10 @@ set sense_w 1.0                  ;# MGN, MGH, MGK and MGF
 set chain_l 20.0                 ;# slow GSB pull-up
 set chain_pitch 1.6              ;# generator tile pitch at W 0.42
 set mim 18.0
-set res_l 87.0
+set res_l 43.5                   ;# every 87 um resistor drawn as two segments
 set res_pitch 0.83               ;# generator segment pitch at W 0.35
-set pad_outer 45.55              ;# segment end pads from the group centre
-set pad_inner 43.445
-set ring_metal 2.75              ;# generator ring metal1 runs 2.70 to 2.93 um off centre
+set rg_ring 4.45                 ;# ring metal1 4.36 to 4.59 um off centre at ten segments
+set rw_ring 2.75                 ;# 2.70 to 2.93 at six
 
 set drv1_x 6.0
 set mn2e_x 11.1                  ;# gbn strips clear the wide GATE stub (m2.3ab)
@@ -35,7 +34,7 @@ set mgn_x 44.0                   ;# MGN and MGH share the GSB strip
 set mgk_x 52.5                   ;# MGK and MGF share gk
 set inverter_x 58.5              ;# MFP well 2 um from the chain's (nwell.8)
 set chain_x 43.0                 ;# XCG sits over the chain
-set res_x 77.0
+set res_x 55.25                  ;# left pads where the 87 um groups had them
 set set_x 2.3
 set dis_x 10.1
 set gate_x0 12.5                 ;# GATE stub is 4 um wide for the gate charge
@@ -55,6 +54,7 @@ set sd_track 15.75               ;# metal3, between the GATE and HON tracks
 # HELPERS
 
 source [file join [file dirname [info script]] draw.tcl]
+lassign [pad_span] pad_inner pad_outer
 
 proc strip {x l nf k} {
     global finger_gap
@@ -197,24 +197,19 @@ rect m3 $hon_left_x [expr {$hon_track - 0.25}] [expr {$hon_drop_x + 0.25}] [expr
 
 # RG pulls GB up from VDD5, and its segment 1 sits level with the GB row
 # so that the row runs straight onto its pad. RW below it takes GATE at
-# segment 1 and ends on the ring at segment 2.
+# segment 1 and ends on the ring at segment 4. Both chains end at the left.
 set feed_x [expr {$res_x - $pad_outer + 0.3}]
-set rg_y [expr {$gb_y + 1.5 * $res_pitch}]
-set rw_y [expr {$rg_y - 6.76}]                         ;# rings 0.6 apart
-set rg [resistor_group $res_x $rg_y 6 $ring_metal right]
-set rw [resistor_group $res_x $rw_y 6 $ring_metal right]
+set rg_y [expr {$gb_y + 3.5 * $res_pitch}]
+set rw_y [expr {$rg_y - $rg_ring - $rw_ring - 1.26}]   ;# rings 0.6 apart
+set rg [resistor_group $res_x $rg_y 10 $rg_ring right]
+set rw [resistor_group $res_x $rw_y 6 $rw_ring right]
 
-set y [lindex $rg 4]
+set y [lindex $rg 8]
 via via1 [expr {$feed_x - 0.2}] [expr {$y - 0.13}] [expr {$feed_x + 0.2}] [expr {$y + 0.13}]
 rect m2 [expr {$feed_x - 0.25}] [expr {$y - 0.18}] [expr {$feed_x + 0.25}] [expr {$height - 1.5}]
 via via1 [expr {$feed_x - 0.2}] [expr {$height - $rail + 0.5}] [expr {$feed_x + 0.2}] [expr {$height - 2.0}]
 
-rect m1 [expr {$res_x - $pad_outer}] [lindex $rw 4] [expr {$res_x - $pad_inner}] [expr {$rw_y + $ring_metal}]
-
-# RW uses segments 1 and 2 only. Both ends of segments 3 and 4 go to the
-# ring, so they stay in the group as shorted dummies.
-rect m1 [expr {$res_x - $pad_outer}] [expr {[lindex $rw 2] - 0.125}] [expr {$res_x - $pad_inner}] [expr {[lindex $rw 4] + 0.125}]
-rect m1 [expr {$res_x + $pad_inner}] [expr {[lindex $rw 3] - 0.125}] [expr {$res_x + $pad_outer}] [expr {$rw_y + $ring_metal}]
+rect m1 [expr {$res_x - $pad_outer}] [lindex $rw 4] [expr {$res_x - $pad_inner}] [expr {$rw_y + $rw_ring}]
 set gate_track [lindex $rw 1]
 via via1 [expr {$feed_x - 0.2}] [expr {$gate_track - 0.2}] [expr {$feed_x + 0.2}] [expr {$gate_track + 0.2}]
 via via2 [expr {$feed_x - 0.2}] [expr {$gate_track - 0.2}] [expr {$feed_x + 0.2}] [expr {$gate_track + 0.2}]
@@ -223,9 +218,9 @@ rect m3 [expr {$gate_x0 + 0.45}] [expr {$gate_track - 0.25}] [expr {$gate_drop_x
 
 # Both rings reach VSS through straps kept under 3 um wide, clear of the
 # gate sense wiring.
-for {set x 62.0} {$x + 2.0 <= $res_x + 42.0} {set x [expr {$x + 8.0}]} {
-    rect m1 $x [expr {$rail - 0.5}] [expr {$x + 2.0}] [expr {$rw_y - $ring_metal}]
-    rect m1 $x [expr {$rw_y + $ring_metal}] [expr {$x + 2.0}] [expr {$rg_y - $ring_metal}]
+for {set x 62.0} {$x + 2.0 <= $res_x + $pad_inner} {set x [expr {$x + 8.0}]} {
+    rect m1 $x [expr {$rail - 0.5}] [expr {$x + 2.0}] [expr {$rw_y - $rw_ring}]
+    rect m1 $x [expr {$rw_y + $rw_ring}] [expr {$x + 2.0}] [expr {$rg_y - $rg_ring}]
 }
 
 # GATE SENSE
@@ -314,7 +309,7 @@ via via1 [expr {$gsb_riser_x - 0.13}] [expr {$tile_y(3) - 0.13}] [expr {$gsb_ris
 
 set low_gate [expr {$tile_y(2) - 0.53}]
 set y [expr {$tile_y(3) - 1.3}]
-rect m1 [expr {$chain_x - 0.3}] [expr {$rg_y + $ring_metal}] [expr {$chain_x + 0.3}] [expr {$y + 0.18}]
+rect m1 [expr {$chain_x - 0.3}] [expr {$rg_y + $rg_ring}] [expr {$chain_x + 0.3}] [expr {$y + 0.18}]
 via via1 [expr {$chain_x - 0.13}] [expr {$y - 0.13}] [expr {$chain_x + 0.13}] [expr {$y + 0.13}]
 rect m2 [expr {$chain_x - 0.18}] [expr {$y - 0.18}] [expr {$chain_x + 0.18}] [expr {$low_gate + 0.18}]
 via via1 [expr {$chain_x - 0.13}] [expr {$low_gate - 0.13}] [expr {$chain_x + 0.13}] [expr {$low_gate + 0.13}]
@@ -327,14 +322,16 @@ rect m2 [expr {$gate_riser_x - 0.18}] [expr {$gate_track - 0.25}] [expr {$gate_r
 via via2 [expr {$gate_riser_x - 0.2}] [expr {$gate_track - 0.2}] [expr {$gate_riser_x + 0.2}] [expr {$gate_track + 0.2}]
 
 # XCG
-# The bottom plate strap stops left of the SD stub.
+# The bottom plate goes to VSS by a metal3 strap down its right edge,
+# which is the only side that the GATE, SD and HON tracks leave free.
 set mim_y [expr {$height - $rail + 0.4 - $mim / 2}]
 set mim_bottom [expr {$mim_y - $mim / 2}]
 device cap_mim_m3_1 "w $mim l $mim" mimcap $chain_x $mim_y
-set y [expr {$height - $rail + 0.4}]
-rect m3 [expr {$chain_x - 8}] $y [expr {$chain_x + 1.5}] [expr {$height - 1.7}]
-via via2 [expr {$chain_x - 7.5}] [expr {$y + 0.6}] [expr {$chain_x + 1}] [expr {$height - 2.3}]
-via via1 [expr {$chain_x - 7.5}] [expr {$y + 0.6}] [expr {$chain_x + 1}] [expr {$height - 2.3}]
+set x0 [expr {$gate_drop_x + 0.75}]
+set x1 [expr {$chain_x + $mim / 2 + 0.8}]
+rect m3 $x0 0.4 $x1 $mim_y
+via via2 [expr {$x0 + 0.4}] 0.8 [expr {$x1 - 0.4}] [expr {$rail - 0.8}]
+via via1 [expr {$x0 + 0.4}] 0.8 [expr {$x1 - 0.4}] [expr {$rail - 0.8}]
 
 # The top plate drops to the GSB stub 1.34 um or more below the MIM (capm.11).
 set y [expr {$mim_bottom - 2.6}]

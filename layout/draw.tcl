@@ -1,3 +1,9 @@
+# end pads of a resistor segment, as distances from its centre
+proc pad_span {} {
+    global res_l
+    list [expr {$res_l / 2 - 0.055}] [expr {$res_l / 2 + 2.05}]
+}
+
 proc rect {layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
     paint $layer
@@ -32,7 +38,11 @@ proc device {type params anchor x y {orient 0}} {
 }
 
 # Labels the rails and the top ends of the metal2 stubs as ports, given as
-# {name centre} or {name centre width}, and writes the cell out.
+# {name centre} or {name centre width}, and writes the cell out. Every cell
+# has VSS below and VDD5 on top, 3 um of metal1 each, and its stubs end on
+# the top edge. The core flips the upper row and lands a via2 and via3 on
+# each stub just past that edge, so a cell keeps its own metal3 0.1 um and
+# its MIM plates 1.1 um inside the top edge.
 proc finish {stubs} {
     global cell width height rail
     set pins [list VDD5 m1 0 [expr {$height - $rail}] $width $height VSS m1 0 0 $width $rail]
@@ -65,7 +75,8 @@ proc finish {stubs} {
 # that the chain's ends are the pads of segments 1 and nx - 2. Returns the
 # segment centres.
 proc resistor_group {x y nx ring_metal first} {
-    global res_l res_pitch pad_outer pad_inner
+    global res_l res_pitch
+    lassign [pad_span] pad_inner pad_outer
     device res_high_po_0p35 "w 0.35 l $res_l nx $nx viagl 100 viagr 100" ppres $x $y 90
     set pads [dict create \
         left [list [expr {$x - $pad_outer}] [expr {$x - $pad_inner}]] \
@@ -88,12 +99,13 @@ proc resistor_group {x y nx ring_metal first} {
 }
 
 # A square MIM of the given side with its top-left corner at (left, top),
-# its bottom plate brought down on metal3 to the VSS rail. Returns the
-# bottom edge of the plate.
-proc mim_on_vss {side left top} {
+# its bottom plate brought down on metal3 to the VSS rail. The generator
+# puts the bottom-plate contact strip on the right, or along the top with
+# orient 270. Returns the bottom edge of the plate.
+proc mim_on_vss {side left top {orient 0}} {
     set x [expr {$left + $side / 2}]
     set bottom [expr {$top - $side}]
-    device cap_mim_m3_1 "w $side l $side" mimcap $x [expr {$top - $side / 2}]
+    device cap_mim_m3_1 "w $side l $side" mimcap $x [expr {$top - $side / 2}] $orient
     rect m3 [expr {$x - 8}] 0.4 [expr {$x + 8}] $bottom
     via via2 [expr {$x - 7.5}] 0.8 [expr {$x + 7.5}] 2.2
     via via1 [expr {$x - 7.5}] 0.8 [expr {$x + 7.5}] 2.2

@@ -1,74 +1,87 @@
 set cell hold_timer
-set width 95.0
-set height 43.0                  ;# row height of rc_detector and clamp_driver
+set width 40.2
+set height 44.0
 set rail 3.0
-set finger_gap 0.29              ;# generator strip pitch is L plus this
-set poly_contact(n) 0.275        ;# generator gate contact centre past the diffusion
-set poly_contact(p) 0.32
+set pitch 0.79                   ;# generator strip pitch at L 0.5
 
-set res_l 87.0
+set res_l 29.0
 set res_pitch 0.83               ;# generator segment pitch at W 0.35
-set pad_outer 45.55              ;# segment end pads from the group centre
-set pad_inner 43.445
-set ring_metal 4.85              ;# generator ring metal1 runs 4.775 to 5.005 um off centre
-set ring_edge 46.12              ;# ring metal1 ends this far from the group centre
-set mim 31.0
+set ring_metal 17.34             ;# generator ring metal1 runs 17.225 to 17.455 um off centre
+set mim 29.0
 
-set res_x [expr {$width / 2}]
-set res_y 7.5
-set nmos_bottom 14.4             ;# clear of the RT ring
-set pmos_top [expr {$height - $rail - 0.6}]
+# Segment 1 clears the VSS rail, and the lower ring side lies on it.
+set res_x 17.75
+set res_y 19.04
+set mim_left 1.0
+set mim_top 42.7                 ;# plates 1.1 um or more inside the top edge
 
-set inv_h_x 3.5                  ;# MIP over MIN
-set mhd_x 7.96                   ;# MHD drain under the MHL drain
-set mhl_x 13.5                   ;# HV n-wells 2 um or more apart (nwell.8)
-set inv_s_x 24.0                 ;# MSP over MSN
-set mts_x 28.0
-set stack_x 31.4                 ;# TS up to the CT top plate
-set mim_left 33.5
-set mim_top 41.1
-set hold_x 21.5
-set hold_y 30.0
-set hb_y 27.0
-set ts_pad_x 3.0
+set nmos_bottom 37.54            ;# strip NMOS taps 0.27 um above the RT ring
+set pmos_top 40.6
+set column_x 37.6
+set mds_bottom 3.7
+set mkt_bottom 30.0
+set mkn_bottom 33.3
+set mpc_bottom 37.4
+
+# Metal3 and the stacks keep 1.34 um or more from the MIM (capm.11).
+set trunk_x 33.6                 ;# TS on metal4
+set hop_x 34.9                   ;# HON up to metal3
+set qb_x 35.6
+set hon_x 39.55
+set hon_y 30.0
+set spine_x 39.6                 ;# VSS on metal1 under the HON line
 
 # HELPERS
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc strip {x l side} {
-    global finger_gap
-    return [expr {$x + $side * ($l + $finger_gap) / 2.0}]
-}
-
-proc cut {x y} {
-    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+# via1 on a segment pad
+proc pad_cut {x y} {
+    via via1 [expr {$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
 }
 
 proc column {x bottom top} {
     via via1 [expr {$x - 0.13}] [expr {$bottom + 0.1}] [expr {$x + 0.13}] [expr {$top - 0.1}]
 }
 
-proc nmos {w l x} {
-    global nmos_bottom
-    device nfet_g5v0d10v5 "w $w l $l nf 1 botc 0 viagb 100" mvndiff $x [expr {$nmos_bottom + $w / 2.0}]
+proc stack {x y types} {
+    foreach type $types {
+        via $type [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
 }
 
-proc pmos {w l x} {
-    global pmos_top
-    device pfet_g5v0d10v5 "w $w l $l nf 1 topc 0 viagt 100" mvpdiff $x [expr {$pmos_top - $w / 2.0}]
+proc hwire {layer x0 x1 y {half 0.15}} {
+    rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
 }
 
-# The nfet rings stand above RT, and their metal1 reaches VSS through the
-# top side of the RT ring.
-proc ring_tie {x} {
-    global res_y ring_metal nmos_bottom
-    rect m1 [expr {$x - 0.9}] [expr {$res_y + $ring_metal - 0.05}] [expr {$x + 0.9}] [expr {$nmos_bottom - 0.7}]
+proc vwire {layer x y0 y1 {half 0.15}} {
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
 }
 
-proc vss_drop {x top} {
-    global nmos_bottom
-    rect m1 [expr {$x - 0.2}] [expr {$nmos_bottom - 0.7}] [expr {$x + 0.2}] [expr {$top - 0.06}]
+# port stub from y up to the top edge
+proc stub {x y} {
+    global height
+    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] $height
+}
+
+proc strip {x side} {
+    global pitch
+    expr {$x + $side * $pitch / 2.0}
+}
+
+# An NMOS with its gate contacts on top and its ring tied on the lower
+# side, and a PMOS with its gate contacts below and its ring tied on the
+# upper side.
+proc nmos {w x bottom {nf 1}} {
+    device nfet_g5v0d10v5 "w $w l 0.5 nf $nf botc 0 viagb 100" mvndiff $x [expr {$bottom + $w / 2.0}]
+}
+
+proc pmos {w x top {nf 1}} {
+    device pfet_g5v0d10v5 "w $w l 0.5 nf $nf topc 0 viagt 100" mvpdiff $x [expr {$top - $w / 2.0}]
+}
+
+proc vss_drop {x bottom top} {
+    rect m1 [expr {$x - 0.2}] [expr {$bottom - 0.7}] [expr {$x + 0.2}] [expr {$top - 0.06}]
 }
 
 proc vdd_rise {x bottom} {
@@ -76,36 +89,79 @@ proc vdd_rise {x bottom} {
     rect m1 [expr {$x - 0.2}] [expr {$bottom + 0.06}] [expr {$x + 0.2}] [expr {$height - $rail}]
 }
 
-# metal1 from the nfet gate contact up to the pfet gate contact
-proc gate_line {x ntop pbottom} {
-    global poly_contact
-    rect m1 [expr {$x - 0.15}] [expr {$ntop + $poly_contact(n) - 0.115}] [expr {$x + 0.15}] [expr {$pbottom - $poly_contact(p) + 0.115}]
+# NMOS gate contact stretched sideways to a via1 at x
+proc gate_cut {gate_x x top} {
+    set y [expr {$top + 0.275}]
+    rect m1 [expr {min($gate_x, $x) - 0.23}] [expr {$top + 0.16}] [expr {max($gate_x, $x) + 0.23}] [expr {$top + 0.39}]
+    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    return $y
 }
 
-# gate contact widened to the left over a via1 at x
-proc gate_via {x gate_x top} {
-    rect m1 [expr {$x - 0.23}] [expr {$top + 0.16}] [expr {$gate_x + 0.23}] [expr {$top + 0.7}]
-    cut $x [expr {$top + 0.43}]
+# m2 from a via1 column up through the VDD5 rail
+proc vdd_riser {x bottom} {
+    global height rail
+    rect m2 [expr {$x - 0.18}] $bottom [expr {$x + 0.18}] [expr {$height - 1.4}]
+    via via1 [expr {$x - 0.13}] [expr {$height - $rail + 0.5}] [expr {$x + 0.13}] [expr {$height - 1.5}]
 }
 
-# An nfet of width nw over the VSS side and a pfet of width pw under the
-# VDD5 rail share a gate line at x. The output climbs from both drains on
-# metal2 to the top edge, and its x is returned.
-proc inverter {x nw pw} {
-    global nmos_bottom pmos_top height
+# An NMOS of width nw at xn beside a PMOS of width pw and nf fingers at xp
+# in the strip above RT. The NMOS source is its left strip, and the PMOS
+# strips alternate from a source at the right end. The input is a via1
+# left of the NMOS, and the output joins the NMOS right strip to the PMOS
+# drains on metal2. Returns the input via and the drain strips.
+proc pair {xn nw xp pw {nf 1}} {
+    global nmos_bottom pmos_top pitch
     set ntop [expr {$nmos_bottom + $nw}]
     set pbottom [expr {$pmos_top - $pw}]
-    nmos $nw 0.5 $x
-    pmos $pw 0.5 $x
-    ring_tie $x
-    vss_drop [strip $x 0.5 -1] $ntop
-    vdd_rise [strip $x 0.5 -1] $pbottom
-    gate_line $x $ntop $pbottom
-    set out [strip $x 0.5 1]
+    nmos $nw $xn $nmos_bottom
+    pmos $pw $xp $pmos_top $nf
+    ring_tie $xn
+    vss_drop [strip $xn -1] $nmos_bottom $ntop
+
+    # sources and drains across the PMOS fingers
+    set half [expr {$nf / 2.0}]
+    set drains {}
+    for {set finger 0} {$finger <= $nf} {incr finger} {
+        set x [expr {$xp + ($finger - $half) * $pitch}]
+        if {($finger + $nf) % 2 == 0} {
+            vdd_rise $x $pbottom
+        } else {
+            column $x $pbottom $pmos_top
+            lappend drains $x
+        }
+    }
+
+    # gate contacts joined and taken over to the NMOS
+    set gate_y [expr {$pbottom - 0.32}]
+    set spread [expr {($half - 0.5) * $pitch}]
+    rect m1 [expr {$xp - $spread - 0.23}] [expr {$gate_y - 0.115}] [expr {$xp + $spread + 0.23}] [expr {$gate_y + 0.115}]
+    set jog [expr {($xn + 1.21 + $xp - $spread - 1.54) / 2}]   ;# between the NMOS tap and the n-well
+    set in_y [gate_cut $xn [expr {$xn - 0.85}] $ntop]
+    rect m1 $xn [expr {$ntop + 0.16}] [expr {$jog + 0.15}] [expr {$ntop + 0.39}]
+    rect m1 [expr {$jog - 0.15}] [expr {min($gate_y, $ntop + 0.275) - 0.115}] [expr {$jog + 0.15}] [expr {max($gate_y, $ntop + 0.275) + 0.115}]
+    rect m1 [expr {$jog - 0.15}] [expr {$gate_y - 0.115}] [expr {$xp - $spread}] [expr {$gate_y + 0.115}]
+
+    # output
+    set out [strip $xn 1]
     column $out $nmos_bottom $ntop
-    column $out $pbottom $pmos_top
-    rect m2 [expr {$out - 0.3}] $nmos_bottom [expr {$out + 0.3}] $height
-    return $out
+    set drain [lindex $drains 0]
+    rect m2 [expr {$out - 0.18}] [expr {$ntop - 0.35}] [expr {$drain + 0.18}] [expr {$pbottom + 0.4}]
+    if {[llength $drains] > 1} {
+        rect m2 [expr {$drain - 0.18}] [expr {$pmos_top - 1.0}] [expr {[lindex $drains end] + 0.18}] [expr {$pmos_top - 0.6}]
+    }
+    return [list [expr {$xn - 0.85}] $in_y $drains]
+}
+
+# A strip NMOS ring reaches VSS through the top side of the RT ring.
+proc ring_tie {x} {
+    global res_y ring_metal nmos_bottom
+    rect m1 [expr {$x - 0.9}] [expr {$res_y + $ring_metal - 0.05}] [expr {$x + 0.9}] [expr {$nmos_bottom - 0.6}]
+}
+
+# A column NMOS ring reaches the VSS spine on its lower side.
+proc spine_tie {bottom} {
+    global column_x spine_x
+    rect m1 [expr {$column_x + 0.9}] [expr {$bottom - 0.77}] [expr {$spine_x + 0.3}] [expr {$bottom - 0.54}]
 }
 
 units microns
@@ -117,101 +173,169 @@ load $cell -silent
 rect m1 0 0 $width $rail
 rect m1 0 [expr {$height - $rail}] $width $height
 
-# RT
+# RT AND RQ
 
-# Eleven segments turned to lie along x, the outer two dummies. Segments 1
-# to 9 run from VSS at the right end of segment 1 to TS at the left end of
-# segment 9.
-set segment_y [resistor_group $res_x $res_y 11 $ring_metal left]
-# Segment 1's right pad, the VSS end, down to the ring's lower side
-rect m1 [expr {$res_x + $pad_inner}] [expr {$res_y - $ring_metal}] [expr {$res_x + $pad_outer}] [expr {[lindex $segment_y 1] + 0.125}]
-
-# The generator puts metal1 on the long sides of the ring only. A strap at
-# each end joins the top side to the VSS rail.
-foreach x [list [expr {$res_x - $ring_edge}] [expr {$res_x + $ring_edge - 0.26}]] {
-    rect m1 $x [expr {$res_y - $ring_metal - 0.35}] [expr {$x + 0.26}] [expr {$res_y + $ring_metal + 0.15}]
+# One group of 41 segments along x, the outer two dummies. RT runs over
+# segments 1 to 27 from TD at the left end of segment 1 to TS at the right
+# end of segment 27. RQ runs over segments 28 to 39 from QB at the right
+# end of segment 28 to VDD5 at the right end of segment 39.
+lassign [pad_span] pad_inner pad_outer
+device res_high_po_0p35 "w 0.35 l $res_l nx 41 viagl 100 viagr 100" ppres $res_x $res_y 90
+for {set segment 0} {$segment < 41} {incr segment} {
+    lappend segment_y [expr {$res_y + ($segment - 20) * $res_pitch}]
 }
-
-# TS along metal2 over the segments
-set ts_y [lindex $segment_y 9]
-via via1 [expr {$ts_pad_x - 0.2}] [expr {$ts_y - 0.13}] [expr {$ts_pad_x + 0.2}] [expr {$ts_y + 0.13}]
-rect m2 [expr {$ts_pad_x - 0.25}] [expr {$ts_y - 0.2}] [expr {$stack_x + 0.35}] [expr {$ts_y + 0.2}]
+set pads [dict create \
+    left [list [expr {$res_x - $pad_outer}] [expr {$res_x - $pad_inner}]] \
+    right [list [expr {$res_x + $pad_inner}] [expr {$res_x + $pad_outer}]]]
+foreach side {left right} {
+    lassign [dict get $pads $side] x0 x1
+    rect m1 $x0 [expr {$res_y - $ring_metal}] $x1 [lindex $segment_y 0]
+    rect m1 $x0 [lindex $segment_y end] $x1 [expr {$res_y + $ring_metal}]
+}
+foreach {first last side} {1 27 right 28 39 left} {
+    for {set lower $first} {$lower < $last} {incr lower} {
+        lassign [dict get $pads $side] x0 x1
+        rect m1 $x0 [expr {[lindex $segment_y $lower] - 0.125}] $x1 [expr {[lindex $segment_y [expr {$lower + 1}]] + 0.125}]
+        set side [expr {$side eq "left" ? "right" : "left"}]
+    }
+}
+set pad_left [expr {$res_x - ($pad_inner + $pad_outer) / 2}]
+set pad_near [expr {$res_x + $pad_inner + 0.5}]
+set td_y [lindex $segment_y 1]
+set ts_y [lindex $segment_y 27]
+set qb_y [lindex $segment_y 28]
+set vdd_y [lindex $segment_y 39]
 
 # CT
 
-mim_on_vss $mim $mim_left $mim_top
+set mim_bottom [mim_on_vss $mim $mim_left $mim_top]
 
-# The stack keeps its metal3 1.34 um or more clear of the MIM (capm.11).
-foreach type {via2 via3} {
-    via $type [expr {$stack_x - 0.3}] [expr {$ts_y - 0.4}] [expr {$stack_x + 0.3}] [expr {$ts_y + 0.4}]
-}
-rect m4 [expr {$stack_x - 0.5}] [expr {$ts_y - 0.5}] [expr {$mim_left + 1}] [expr {$ts_y + 0.5}]
+# The generator ties the bottom plate to a metal4 strip along the right
+# side, so the top plate leaves downwards and turns to the TS trunk.
+set x [expr {$mim_left + 26.5}]
+set y [expr {$mim_bottom - 0.85}]
+rect m4 [expr {$x - 0.5}] [expr {$y - 0.35}] [expr {$x + 0.5}] [expr {$mim_bottom + 0.9}]
+hwire m4 $x $trunk_x $y 0.35
+rect m4 [expr {$trunk_x - 0.5}] [expr {$y - 0.35}] [expr {$trunk_x + 0.5}] [expr {$mpc_bottom + 1.3}]
 
-# MIP, MIN
+pad_cut $trunk_x $ts_y
+stack $trunk_x $ts_y {via2 via3}
 
-set hon_x [inverter $inv_h_x 1 2]
+# STRIP
 
-# MHD, MHL
-
-set ntop [expr {$nmos_bottom + 0.42}]
-set pbottom [expr {$pmos_top - 0.42}]
-nmos 0.42 0.5 $mhd_x
-pmos 0.42 10 $mhl_x
-ring_tie $mhd_x
-vss_drop [strip $mhd_x 0.5 -1] $ntop
-vdd_rise [strip $mhl_x 10 1] $pbottom
-
-# HB up from the MHD drain to the MHL drain, and over to the MIP and MIN gates
-set hb_x [strip $mhd_x 0.5 1]
-cut $hb_x [expr {$nmos_bottom + 0.21}]
-cut $hb_x [expr {$pmos_top - 0.21}]
-rect m2 [expr {$hb_x - 0.15}] $nmos_bottom [expr {$hb_x + 0.15}] [expr {$pmos_top - 0.21}]
-rect m1 [expr {$inv_h_x - 0.15}] [expr {$hb_y - 0.3}] [expr {$hb_x + 0.18}] [expr {$hb_y + 0.3}]
-cut $hb_x $hb_y
-
-# MHD gate down to TS
-set x [strip $mhd_x 0.5 -1]
-gate_via $x $mhd_x $ntop
-rect m2 [expr {$x - 0.15}] $ts_y [expr {$x + 0.15}] [expr {$ntop + 0.5}]
-
-# The MHL gate drops straight to the top side of the RT ring.
-rect m1 [expr {$mhl_x - 0.15}] [expr {$res_y + $ring_metal - 0.05}] [expr {$mhl_x + 0.15}] [expr {$pbottom - $poly_contact(p) + 0.115}]
-
-# MSP, MSN
-
-set sd_x [inverter $inv_s_x 1 8]
+# MSN and MSP make SD from HOLD, MRN1 and MRP1 make sdb, MRN2 and MRP2
+# make sdr, MST pulls QB down, and MIN and MIP make HON.
+lassign [pair 1.6 1 6.135 2 4] hold_x hold_y sd_drains
+lassign [pair 10.67 2 14.02 1] sd_x sd_y sdb_drains
+lassign [pair 17.37 1 20.72 2] sdb_x sdb_y sdr_drains
+set mst_x 24.07
+set ntop [expr {$nmos_bottom + 2}]
+nmos 2 $mst_x $nmos_bottom
+ring_tie $mst_x
+vss_drop [strip $mst_x -1] $nmos_bottom $ntop
+set sdr_y [gate_cut $mst_x [expr {$mst_x - 0.85}] $ntop]
+set mst_qb [strip $mst_x 1]
+column $mst_qb $nmos_bottom $ntop
+lassign [pair 26.89 1 30.24 2] qb_x_in qb_y_in hon_drains
 
 # HOLD stub
-rect m1 [expr {$hold_x - 0.3}] [expr {$hold_y - 0.3}] [expr {$inv_s_x + 0.15}] [expr {$hold_y + 0.3}]
-via via1 [expr {$hold_x - 0.25}] [expr {$hold_y - 0.25}] [expr {$hold_x + 0.25}] [expr {$hold_y + 0.25}]
-rect m2 [expr {$hold_x - 0.3}] [expr {$hold_y - 0.3}] [expr {$hold_x + 0.3}] $height
+stub $hold_x $hold_y
 
-# MTS
-# W 30 in two fingers: both outer strips are TS, the middle one VDD5.
+# SD over to MRN1 and MRP1, and its stub
+set sd_stub [lindex $sd_drains end]
+stub $sd_stub [expr {$pmos_top - 0.8}]
+hwire m2 $sd_stub $sd_x $sd_y
 
-set ntop [expr {$nmos_bottom + 15.0}]
-device nfet_g5v0d10v5 "w 15 l 0.5 nf 2 botc 0 viagb 100" mvndiff $mts_x [expr {$nmos_bottom + 7.5}]
-ring_tie $mts_x
+# sdb over to MRN2 and MRP2
+set drain [lindex $sdb_drains 0]
+vwire m2 $drain $sdb_y [expr {$pmos_top - 0.6}] 0.18
+hwire m2 $drain $sdb_x $sdb_y
 
-# sources down to TS
-foreach side {-2 2} {
-    set x [strip $mts_x 0.5 $side]
-    column $x $nmos_bottom $ntop
-    rect m2 [expr {$x - 0.15}] $ts_y [expr {$x + 0.15}] [expr {$ntop - 0.05}]
-}
+# sdr over to MST
+set drain [lindex $sdr_drains 0]
+hwire m2 $drain [expr {$mst_x - 0.85}] $sdr_y
 
-# SD in from the MSP and MSN drains, onto a bar over both gate contacts
-set x [strip $mts_x 0.5 -2]
-gate_via $x [strip $mts_x 0.5 1] $ntop
-set y [expr {$ntop + 0.43}]
-rect m2 $sd_x [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+# QB from MST to MIN and MIP, and down to RQ
+hwire m2 $mst_qb $qb_x_in $qb_y_in
+vwire m2 $mst_qb $qb_y [expr {$nmos_bottom + 0.3}]
+pad_cut $pad_near $qb_y
+hwire m2 $mst_qb $qb_x $qb_y
 
-# drain up to the VDD5 rail
-set x $mts_x
-column $x $nmos_bottom $ntop
-rect m2 [expr {$x - 0.15}] $nmos_bottom [expr {$x + 0.15}] [expr {$height - 1.5}]
-via via1 [expr {$x - 0.2}] [expr {$height - $rail + 0.5}] [expr {$x + 0.2}] [expr {$height - 2.0}]
+# HON stub, and HON down and across to the column on metal3
+set hon_stub [lindex $hon_drains 0]
+stub $hon_stub [expr {$pmos_top - 1.0}]
+set hon_out [strip 26.89 1]
+vwire m2 $hon_out $hon_y [expr {$nmos_bottom + 0.3}]
+hwire m2 $hon_out $hop_x $hon_y
+stack $hop_x $hon_y via2
+hwire m3 $hop_x $hon_x $hon_y 0.2
+stack $hon_x $hon_y via2
+
+# RQ to the VDD5 rail
+pad_cut $pad_near $vdd_y
+vdd_riser $pad_near $vdd_y
+
+# COLUMN
+
+# MDS, MKT, MKN and MPC stand one above the other right of the group, QB
+# runs up their left side, and HON and the VSS spine up their right side.
+rect m1 [expr {$spine_x - 0.3}] 0 [expr {$spine_x + 0.3}] [expr {$mpc_bottom - 0.5}]
+
+# MDS
+set bottom $mds_bottom
+nmos 4 $column_x $bottom
+vss_drop [strip $column_x 1] $bottom [expr {$bottom + 4}]
+column [strip $column_x -1] $bottom [expr {$bottom + 4}]
+set y [gate_cut $column_x [expr {$column_x + 1.1}] [expr {$bottom + 4}]]
+hwire m2 [expr {$column_x + 1.1}] $hon_x $y
+vwire m2 $hon_x $y $hon_y
+
+# TD from segment 1 across the bottom. The cut sits 0.05 um above the
+# pad centre to keep its metal1 clear of the VSS rail.
+set y [expr {$td_y + 0.05}]
+pad_cut $pad_left $y
+hwire m2 $pad_left [strip $column_x -1] $y
+vwire m2 [strip $column_x -1] $y [expr {$bottom + 1}] 0.18
+
+# MKT
+set bottom $mkt_bottom
+nmos 1 $column_x $bottom
+spine_tie $bottom
+vss_drop [strip $column_x -1] $bottom [expr {$bottom + 1}]
+column [strip $column_x 1] $bottom [expr {$bottom + 1}]
+set y [gate_cut $column_x [expr {$column_x + 1.1}] [expr {$bottom + 1}]]
+stack [expr {$column_x + 1.1}] $y {via2 via3}
+hwire m4 $trunk_x [expr {$column_x + 1.1}] $y 0.3
+set kk_bottom [expr {$bottom + 0.5}]
+
+# MKN
+set bottom $mkn_bottom
+nmos 1 $column_x $bottom
+spine_tie $bottom
+column [strip $column_x -1] $bottom [expr {$bottom + 1}]
+column [strip $column_x 1] $bottom [expr {$bottom + 1}]
+vwire m2 [strip $column_x 1] $kk_bottom [expr {$bottom + 0.5}] 0.18
+set y [gate_cut $column_x [expr {$column_x + 1.1}] [expr {$bottom + 1}]]
+hwire m2 [expr {$column_x + 1.1}] $hon_x $y
+vwire m2 $hon_x $y $hon_y
+hwire m2 $qb_x [strip $column_x -1] [expr {$bottom + 0.5}]
+
+# MPC
+set bottom $mpc_bottom
+nmos 2 $column_x $bottom
+spine_tie $bottom
+column [strip $column_x -1] $bottom [expr {$bottom + 2}]
+vdd_riser [strip $column_x -1] $bottom
+column [strip $column_x 1] $bottom [expr {$bottom + 2}]
+set y [gate_cut $column_x [expr {$column_x - 1.1}] [expr {$bottom + 2}]]
+hwire m2 $qb_x [expr {$column_x - 1.1}] $y
+vwire m2 $qb_x $qb_y $y
+set y [expr {$bottom + 1}]
+set x [expr {$column_x + 1.4}]
+hwire m2 [strip $column_x 1] $x $y
+stack $x $y {via2 via3}
+hwire m4 $trunk_x $x $y 0.3
 
 # PORTS
 
-finish [list [list HOLD $hold_x] [list SD $sd_x] [list HON $hon_x]]
+finish [list [list HOLD $hold_x] [list SD $sd_stub] [list HON $hon_stub]]

@@ -1,6 +1,7 @@
 # ROW GEOMETRY
-# Both leaf cells share the height, so that INV1 and its replica line up.
-set height 24.0
+# Both leaf cells share the height of the other row cells, so that INV1 and
+# its replica line up.
+set height 43.0
 set vdd_ring [expr {$height - 2.5}]   ;# pfet ring tops, inside the VDD5 rail
 set vss_ring 2.5                      ;# nfet ring bottoms, inside the VSS rail
 set out_track 6.5                     ;# SET or REP leaves INV1 here
@@ -80,6 +81,27 @@ proc mos {name model w l nf x y} {
         set gate [expr {$top + 0.275}]
     }
     return [list $bottom $top $gate [expr {$l + 0.29}]]
+}
+
+# A single-finger nfet turned upright with its centre on (x, y), the source
+# at the bottom, the drain at the top and the gate contact along the right
+# side. The ring side with metal1 is on the left. Returns the source and
+# drain rows, the S/D column and the gate contact column (offsets as drawn
+# at W 0.42).
+proc upright_nmos {name w l x y} {
+    lappend ::devices $name
+    box values $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 $name w $w l $l nf 1 botc 0 viagb 100
+    select cell $name
+    clockwise 90
+    lassign [select bbox] x0 y0 x1 y1
+    set dx [expr {$x - ($x0 + $x1) / 2.0}]
+    set dy [expr {$y - ($y0 + $y1) / 2.0}]
+    move e ${dx}um
+    move n ${dy}um
+    select clear
+    set half [expr {($l + 0.29) / 2.0}]
+    return [list [expr {$y - $half}] [expr {$y + $half}] [expr {$x - 0.155}] [expr {$x + 0.33}]]
 }
 
 # tap ring centre line from the gate centre, as the generator draws it

@@ -28,8 +28,9 @@ units microns
 set x0 1.5                           ;# replica starts 1.5 from the edge
 set mpc [expr {$x0 + 10.0}]          ;# clear of the DETN stub and MN1
 set mpe [expr {$mpc + 3.1}]
-set mnk [expr {$mpe + 12.77}]         ;# tap rings 0.6 apart
-set mpa [expr {$mnk + 12.77}]
+set mnk [expr {$mpe + 3.25}]          ;# upright, between the MNE and MNA rings
+set mnk_y 13.2                        ;# source row on the VSS rail
+set mpa [expr {$mpe + 6.5}]
 set mpb [expr {$mpa + 3.1}]
 set vdd18_ring [expr {$height - 3.5}] ;# clear of the VDD5 rail
 set width [expr {ceil(($mpb + 3.04) * 10) / 10.0}]   ;# MPB well ends 1.5 from the edge
@@ -49,19 +50,17 @@ wire metal1 $detb 10.0 $mpe 10.0 0.3
 via $detb 10.0
 
 # WEAK PULL-DOWN
-lassign [mos XMNK nfet_g5v0d10v5 0.42 20 1 $mnk $vss_ring] bottom top gate pitch
-set drain [expr {$mnk - $pitch / 2.0}]
-set source [expr {$mnk + $pitch / 2.0}]
-wire metal1 $source $bottom $source $vss_ring 0.23
-via $drain [expr {($bottom + $top) / 2.0}]
-wire metal2 $drain [expr {($bottom + $top) / 2.0}] $drain 9.0
-via $drain 9.0
+# MNK stands under the gap between the two n-wells. Its source row sits on
+# the VSS rail, and DET crosses above it.
+set det_track 25.0
+lassign [upright_nmos XMNK 0.42 20 $mnk $mnk_y] - drain column gate
+wire metal1 $column $drain $column $det_track 0.42
 
 # VDD18 INVERTERS
 lassign [stage XMPA XMNA $mpa 4 2 $vdd18_ring] obsb
 lassign [stage XMPB XMNB $mpb 8 4 $vdd18_ring] trig_obs trig_top
-wire metal1 $det 9.0 $mpa 9.0 0.3
-via $det 9.0
+wire metal1 $det $det_track $mpa $det_track 0.3
+via $det $det_track
 wire metal1 $obsb 9.5 $mpb 9.5 0.3
 via $obsb 9.5
 
@@ -75,12 +74,12 @@ pin VSS metal1 0 0 $width 3
 pin VDD5 metal1 0 [expr {$height - 3}] $width $height
 
 # PORT STUBS
-set det_stub [expr {$drain + 1.1}]
-stub DET $det_stub 9.0
-via $det_stub 9.0
-set vdd18_stub [expr {$det_stub + 2.2}]
-stub VDD18 $vdd18_stub $gate
-via $vdd18_stub $gate
+set det_stub [expr {$mpe + 1.5}]
+stub DET $det_stub $det_track
+via $det_stub $det_track
+set vdd18_stub $gate
+stub VDD18 $vdd18_stub $mnk_y
+via $vdd18_stub $mnk_y
 wire metal2 $vdd18_stub $vdd18_ring [expr {$mpb - 0.395}] $vdd18_ring 0.3
 via [expr {$mpa - 0.395}] $vdd18_ring
 via [expr {$mpb - 0.395}] $vdd18_ring

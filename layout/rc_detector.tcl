@@ -1,29 +1,27 @@
 set cell rc_detector
-set width 96.0
+set width 36.6
 set height 43.0                  ;# row height of clamp_driver
 set rail 3.0
 set finger_gap 0.29              ;# generator strip pitch is L plus this
 
-set res_l 87.0
+set res_l 29.0                   ;# R_DET folded into twelve segments of 29 um
 set res_pitch 0.83               ;# generator segment pitch at W 0.35
-set pad_outer 45.55              ;# segment end pads from the group centre
-set pad_inner 43.445
-set ring_metal 2.75              ;# generator ring metal1 runs 2.70 to 2.93 um off centre
+set ring_metal 6.1               ;# generator ring metal1 runs 6.02 to 6.25 um off centre
 set mim 31.0
 set bypass_w 2.0
 set bypass_l 1.0                 ;# MB2
 
-set res_x 48.0
-set res_y 5.5
-set bypass_x 7.0                 ;# MB2, at the DETN end of the stack
+set res_x 18.3
+set res_y 8.9                    ;# lower ring metal1 on the VSS rail
+set vdd_x 2.1                    ;# R1 feed up to the VDD5 rail
+set detn_x 3.2
+set bypass_x [expr {$detn_x + 2.9}]      ;# MB2, at the DETN end of the stack
 set stack_x [expr {$bypass_x + 3.665}]   ;# tap rings 0.6 apart
-set vdd_x 2.7                    ;# R1 feed up to the VDD5 rail
-set detn_x 4.1
-set set_x 13.3
-set hon_x 15.3
-set gsb_x 17.3
-set mim_left 19.0
-set mim_top [expr {$height - 1.9}]
+set set_x [expr {$bypass_x + 6.3}]
+set hon_x [expr {$bypass_x + 8.3}]
+set gsb_x [expr {$bypass_x + 10.3}]
+set mim_left 5.0                 ;# plate 1.34 um or more from the DETN stack (capm.11)
+set mim_top 40.5
 
 # HELPERS
 
@@ -40,10 +38,12 @@ rect m1 0 [expr {$height - $rail}] $width $height
 
 # R_DET
 
-# The six segments are turned to lie along x, so the ring's long sides,
-# both with metal1 to VSS, run along the rails. Segments 0 and 5 are dummies.
-# R_DET runs from the VDD5 feed on segment 1 to DETN on segment 4.
-lassign [resistor_group $res_x $res_y 6 $ring_metal right] - feed_y - - detn_y
+# Fourteen segments along x under C_DET, the lower ring side on the VSS
+# rail. Segments 0 and 13 are dummies. R_DET runs from the VDD5 feed on
+# segment 1 to DETN on segment 12, both at the left end.
+set segments [resistor_group $res_x $res_y 14 $ring_metal right]
+set feed_y [lindex $segments 1]
+set detn_y [lindex $segments 12]
 
 via via1 [expr {$vdd_x - 0.2}] [expr {$feed_y - 0.13}] [expr {$vdd_x + 0.2}] [expr {$feed_y + 0.13}]
 rect m2 [expr {$vdd_x - 0.25}] [expr {$feed_y - 0.18}] [expr {$vdd_x + 0.25}] [expr {$height - 1.5}]
@@ -53,7 +53,8 @@ rect m2 [expr {$detn_x - 0.3}] [expr {$detn_y - 0.18}] [expr {$detn_x + 0.3}] $h
 
 # C_DET
 
-set mim_bottom [mim_on_vss $mim $mim_left $mim_top]
+# The plate covers R_DET and the bypass, which keep to metal1 and metal2.
+set mim_bottom [mim_on_vss $mim $mim_left $mim_top 270]
 set y [expr {$mim_bottom + 8}]
 rect m4 [expr {$detn_x - 0.5}] [expr {$y - 0.5}] [expr {$mim_left + 1}] [expr {$y + 0.5}]
 via via3 [expr {$detn_x - 0.3}] [expr {$y - 0.4}] [expr {$detn_x + 0.3}] [expr {$y + 0.4}]

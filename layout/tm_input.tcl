@@ -1,5 +1,5 @@
 set cell tm_input
-set width 56.0
+set width 53.3
 set height 43.0
 set rail 3.0
 set row_bottom 3.6               ;# nfet ring metal1 lands on the VSS rail
@@ -12,14 +12,14 @@ set msr_x 19.5                   ;# MSR drain over the MS2 source
 set tm_x 24.2
 set vdd_x 5.0                    ;# MPAD gate up to the VDD5 rail
 set tie_x 10.0                   ;# MSR ring down to the VSS rail
-set ntm_x 49.6                   ;# NTM up to the CB top plate
+set ntm_x 48.0                   ;# NTM up through the MPU drain to the CB top plate
 set mpi_bottom 12.0
-set mpu_x 52.0
+set mpu_x $ntm_x
 set mpu_y 29.2                   ;# ring metal1 of the turned MPU on the VDD5 rail
 set ctm_x 17.75
 set ctm_y 25.2
 set ctm 32.0
-set cb_x 44.8
+set cb_x 44.75                   ;# 1.34 um from the CTM bottom-plate strip (capm.11)
 set cb_y 31.6
 set cb 16.0
 set cdis_x 40.5                  ;# between CTM, CB and the lower row
@@ -213,13 +213,17 @@ set y [expr {$mpu_y - 9.9}]
 rect m1 [expr {$mpu_x + 0.415}] [expr {$y - 0.15}] [expr {$mpu_x + 2.2}] [expr {$y + 0.15}]
 rect m1 [expr {$mpu_x + 1.9}] [expr {$rail - 0.5}] [expr {$mpu_x + 2.2}] [expr {$y + 0.15}]
 
-device cap_mim_m3_1 "w $cb l $cb" mimcap $cb_x $cb_y
+# The MPU and MPI wells are joined, since both sit on VDD5 and are closer
+# than nwell.8 allows.
+rect nwell [expr {$mpu_x - 1.34}] 17.0 [expr {$at(MNI) + 1.54}] 18.0
+
+device cap_mim_m3_1 "w $cb l $cb" mimcap $cb_x $cb_y 270
 set cb_top [expr {$cb_y + $cb / 2}]
 
 # bottom plate up to the VDD5 rail
-rect m3 37.5 [expr {$cb_top - 0.1}] 44.5 [expr {$height - 1.6}]
-via via2 38.0 [expr {$height - 2.8}] 44.0 [expr {$height - 2.0}]
-via via1 38.0 [expr {$height - 2.8}] 44.0 [expr {$height - 2.0}]
+rect m3 [expr {$cb_x - 7.3}] [expr {$cb_top - 0.1}] [expr {$cb_x - 0.3}] [expr {$height - 1.6}]
+via via2 [expr {$cb_x - 6.8}] [expr {$height - 2.8}] [expr {$cb_x - 0.8}] [expr {$height - 2.0}]
+via via1 [expr {$cb_x - 6.8}] [expr {$height - 2.8}] [expr {$cb_x - 0.8}] [expr {$height - 2.0}]
 
 # NTM
 

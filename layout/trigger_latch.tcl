@@ -13,15 +13,18 @@ box values 0 0 0 0
 units microns
 
 # PLACEMENT
-set mkn [expr {1.7 + [ring_half $keeper_nl 1] + 0.145}]  ;# HVI reaches 0.185 past the tap
-set mkp [expr {$mkn + ($keeper_nl - $keeper_pl) / 2.0}]    ;# drains share a column
-set keeper_drain [expr {$mkn + ($keeper_nl + 0.29) / 2.0}]
-set inv2 [expr {$keeper_drain + 2.625}]                 ;# tap rings 0.6 apart
+# MKN stands upright at the left edge, under the MKP well.
+set mkn 2.85                                             ;# HVI 1.5 from the edge
+set mkn_y [expr {3.055 + ($keeper_nl + 0.29) / 2.0}]    ;# source row on the VSS rail
+set inv2 7.4                                             ;# MN2 ring clear of MKN
+set keeper_drain [expr {$inv2 - 2.625}]                 ;# tap rings 0.6 apart
+set mkp [expr {$keeper_drain - ($keeper_pl + 0.29) / 2.0}]
 set set_stub [expr {$inv2 + 0.7}]
 set dis_stub [expr {$set_stub + 2.1}]
 set mp2 [expr {$inv2 + 0.095}]                           ;# centred between the MKP and MPD tap rings
-set hold_stub [expr {$mkp - 2.5}]                        ;# left of the MKP well
+set hold_stub [expr {$keeper_drain + 1.1}]               ;# between the SET and HOLD columns
 set hold_track 9.0                                       ;# above the MN2 ring
+set keeper_track [expr {$mkn_y + $keeper_nl / 2.0 + 2.2}]  ;# MKN drain over to the SET column
 set set_track 10.0
 set width [expr {ceil(($inv2 + 1.6 + $inv1_width + 1.5) * 10) / 10.0}]   ;# 1.6 for the DIS stub
 set x0 [expr {$width - 1.5 - $inv1_width}]               ;# INV1 ends 1.5 from the edge
@@ -56,16 +59,18 @@ wire metal2 $mp2 $pmiddle $hold $pmiddle
 wire metal2 $hold $pmiddle $hold $nmiddle
 
 # KEEPER
+# The MKN source row sits on the VSS rail. The keeper gates meet HOLD on
+# its track.
 lassign [mos XMKP pfet_g5v0d10v5 $keeper_pw $keeper_pl 1 $mkp $vdd_ring] pbottom ptop pgate pitch
-lassign [mos XMKN nfet_g5v0d10v5 $keeper_nw $keeper_nl 1 $mkn $vss_ring] nbottom ntop ngate npitch
+lassign [upright_nmos XMKN $keeper_nw $keeper_nl $mkn $mkn_y] - ndrain ncolumn ngate
 set source [expr {$mkp - $pitch / 2.0}]
 wire metal1 $source $ptop $source $vdd_ring 0.23
-set source [expr {$mkn - $npitch / 2.0}]
-wire metal1 $source $nbottom $source $vss_ring 0.23
-wire metal1 $mkp $pgate $mkp $ngate
+wire metal1 $mkp $pgate $mkp $hold_track
+wire metal1 $ncolumn $ndrain $ncolumn $keeper_track 0.42
+via $ncolumn $keeper_track
+wire metal2 $ncolumn $keeper_track $keeper_drain $keeper_track 0.3
 via $keeper_drain [expr {($pbottom + $ptop) / 2.0}]
-via $keeper_drain [expr {($nbottom + $ntop) / 2.0}]
-wire metal2 $keeper_drain [expr {($pbottom + $ptop) / 2.0}] $keeper_drain [expr {($nbottom + $ntop) / 2.0}]
+wire metal2 $keeper_drain [expr {($pbottom + $ptop) / 2.0}] $keeper_drain $set_track
 
 # CROSS-COUPLING
 # SET crosses the HOLD column on metal1 above MN2, HOLD crosses the SET column the same way
@@ -73,7 +78,7 @@ wire metal1 $keeper_drain $set_track $set_stub $set_track 0.3
 via $keeper_drain $set_track
 via $set_stub $set_track
 wire metal2 $set_stub $out_track $out_column $out_track 0.3
-wire metal1 $hold_stub $hold_track $hold $hold_track 0.3
+wire metal1 $ngate $hold_track $hold $hold_track 0.3
 via $hold $hold_track
 
 # N-WELL AND RAILS
