@@ -299,6 +299,86 @@ shortest case (schematic, powered_zap_long); a line that outlasts it sets
 the latch again, since the bypass lags a zap's edge. U4 is the row
 glitch1v_sets.
 
+Fourth review: the powered-rail repair
+--------------------------------------
+
+The repaired IP was run with the powered-zap deck at other line amplitudes,
+with a supply that holds its current limit, and the core's floorplan was
+read. The figures in the last column come from ``signoff run
+signoff/vdd5_clamp.toml`` on the extracted core (array schematic) unless
+marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with figures
+   * - V1
+     - powered_zap_long with the line at 40 V (0.69 A), ff and -40 C: 11.25 V
+       in the flat top. SD was high for about 1 ns before the clamp pulled
+       the rail under the old DETN, MTS charged CT to 1.2 V instead of
+       2.5 V, and the hold ended inside the line. 85 V gave 8.26 V.
+     - serious
+     - The timer completes its own start: CT is kept charged while the rail
+       is powered (follower MPC), and a latch set by SD starts its discharge
+       through RT and keeps itself set until CT falls to about an NMOS
+       threshold. SD is restored by three inverters, so the driver moves
+       and the timer starts on the same level. QB's pull-up is a resistor
+       (RQ), which still ends the hold on a 1 V rail (note on the hold that
+       completes its own start). Lines of 17.5 to 22.5 V then showed that a
+       second zap in the bypass window was tracked by DETN and never
+       decided; RBY in series with the bypass fixed it (note on the second
+       zap in the bypass window).
+     - Row hold (block bench, decisions of 0.5 to 5 ns, rail collapsing from
+       7 V to 3 V and to 1 V, every corner and both temperature ends); rows
+       powered_zap_long_late and _release over 20 to 114 V of line; planted
+       fault timer_started_by_sd (the previous timer), caught by the hold
+       row. Figures in the README.
+   * - V2
+     - The core was 445.2 x 63.5 um (28270 um2): one row, a metal3 channel,
+       MIM plates beside the resistors.
+     - serious
+     - Two rows with the upper one flipped, metal4 tracks between them,
+       resistors folded into shorter segments, MIM plates over resistors
+       and devices.
+     - trigger_core.area_um2 of ``signoff run signoff/trigger_core.toml``
+       (README, with each cell's area).
+   * - V3
+     - After a powered zap the hold crowbars VDD5 near 2 V for 1 to 2 us,
+       and no document stated it.
+     - moderate
+     - powered_zap and powered_zap_long print low_us (time below 4.5 V after
+       the line) and least_v (least VDD5 after it). The README and the
+       datasheet state both as a known limit.
+     - Printed by every powered-zap run.
+   * - V4
+     - A supply that holds its current limit was benched as a resistor
+       (1833 and 550 ohm), whose current grows as the rail falls.
+     - moderate
+     - weak_supply is held by a PMOS current mirror of the kit's devices at
+       2, 3 and 10 mA. On that bench the IP fired again and again after the
+       release (tt, 3 mA, 9 sets in 20 us), because the bypass delay
+       capacitor CG coupled GSB to the climbing rail. CG now goes to VSS.
+     - Rows weak_supply_release and weak_supply_sets at 3 and 10 mA, the
+       stretch row weak_supply_release_2ma, and the terms decision_us,
+       hold_us, latch_us and fall_us printed beside them.
+   * - V5
+     - The edge rows stood with their reason only.
+     - moderate
+     - powered_zap_edge and powered_zap_long_edge carry their three recorded
+       attempts as out_of_reach records and stay pending.
+     - Printed unmet with their best figure.
+
+The review of the change added W2 (the gate must not move before the
+decision, or a 0.5 A line never starts the hold) and W4 (the weak-supply
+release is a sum of the decision, the hold and the gate's fall). W2 is kept:
+DRV1's pull-down still waits for SD, and the powered_zap_long rows at 20 and
+30 V cover it. W4 is printed by weak_supply.
+
 Corners and mismatch
 --------------------
 

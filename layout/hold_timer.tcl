@@ -12,23 +12,30 @@ set mim 29.0
 # Segment 1 clears the VSS rail, and the lower ring side lies on it.
 set res_x 17.75
 set res_y 19.04
-set mim_left 1.0
+set mim_left 1.4                 ;# 1.34 um or more from C_DET in the cell to its left (capm.11)
 set mim_top 42.7                 ;# plates 1.1 um or more inside the top edge
 
 set nmos_bottom 37.54            ;# strip NMOS taps 0.27 um above the RT ring
 set pmos_top 40.6
 set column_x 37.6
 set mds_bottom 3.7
-set mkt_bottom 30.0
+set mtd1_bottom 13.3
+set mbn_bottom 16.6
+set mkt_bottom 29.0
 set mkn_bottom 33.3
 set mpc_bottom 37.4
+set mbp_x 34.09                  ;# n-well joined to that of MIP
 
 # Metal3 and the stacks keep 1.34 um or more from the MIM (capm.11).
 set trunk_x 33.6                 ;# TS on metal4
-set hop_x 34.9                   ;# HON up to metal3
+set hop_x 34.9                   ;# HON up to metal4
 set qb_x 35.6
+set honb_x 36.0                  ;# honb on metal3
 set hon_x 39.55
-set hon_y 30.0
+set hon_y 27.5
+set kk_x 31.6                    ;# kk back on metal2 clear of the RT pads
+set kk_y [expr {$mkt_bottom + 1}]
+set hon_gate_x 32.1              ;# HON down to the MBP gate
 set spine_x 39.6                 ;# VSS on metal1 under the HON line
 
 # HELPERS
@@ -223,37 +230,42 @@ stack $trunk_x $ts_y {via2 via3}
 
 # STRIP
 
-# MSN and MSP make SD from HOLD, MRN1 and MRP1 make sdb, MRN2 and MRP2
-# make sdr, MST pulls QB down, and MIN and MIP make HON.
-lassign [pair 1.6 1 6.135 2 4] hold_x hold_y sd_drains
-lassign [pair 10.67 2 14.02 1] sd_x sd_y sdb_drains
-lassign [pair 17.37 1 20.72 2] sdb_x sdb_y sdr_drains
-set mst_x 24.07
+# MSN and MSP make sd0 from HOLD, MRN1 and MRP1 make sdb, MRN2 and MRP2
+# make SD, MST pulls QB down to kk, MIN and MIP make HON, and MBP pulls
+# honb up.
+lassign [pair 1.6 1 5.345 2 2] hold_x hold_y sd0_drains
+lassign [pair 9.09 2 12.44 1] sd0_x sd0_y sdb_drains
+lassign [pair 15.79 2 20.325 2 4] sdb_x sdb_y sd_drains
+set mst_x 24.86
 set ntop [expr {$nmos_bottom + 2}]
 nmos 2 $mst_x $nmos_bottom
 ring_tie $mst_x
-vss_drop [strip $mst_x -1] $nmos_bottom $ntop
-set sdr_y [gate_cut $mst_x [expr {$mst_x - 0.85}] $ntop]
+set mst_kk [strip $mst_x -1]
+column $mst_kk $nmos_bottom $ntop
+set sd_y [gate_cut $mst_x [expr {$mst_x - 0.85}] $ntop]
 set mst_qb [strip $mst_x 1]
 column $mst_qb $nmos_bottom $ntop
-lassign [pair 26.89 1 30.24 2] qb_x_in qb_y_in hon_drains
+lassign [pair 27.68 1 31.03 2] qb_x_in qb_y_in hon_drains
+pmos 1 $mbp_x $pmos_top
+vdd_rise [strip $mbp_x -1] [expr {$pmos_top - 1}]
+set mbp_drain [strip $mbp_x 1]
+column $mbp_drain [expr {$pmos_top - 1}] $pmos_top
 
 # HOLD stub
 stub $hold_x $hold_y
 
-# SD over to MRN1 and MRP1, and its stub
-set sd_stub [lindex $sd_drains end]
-stub $sd_stub [expr {$pmos_top - 0.8}]
-hwire m2 $sd_stub $sd_x $sd_y
+# sd0 over to MRN1 and MRP1
+hwire m2 [lindex $sd0_drains 0] $sd0_x $sd0_y
 
 # sdb over to MRN2 and MRP2
 set drain [lindex $sdb_drains 0]
 vwire m2 $drain $sdb_y [expr {$pmos_top - 0.6}] 0.18
 hwire m2 $drain $sdb_x $sdb_y
 
-# sdr over to MST
-set drain [lindex $sdr_drains 0]
-hwire m2 $drain [expr {$mst_x - 0.85}] $sdr_y
+# SD over to MST, and its stub
+hwire m2 [lindex $sd_drains 0] [expr {$mst_x - 0.85}] $sd_y
+set sd_stub [lindex $sd_drains end]
+stub $sd_stub [expr {$pmos_top - 0.8}]
 
 # QB from MST to MIN and MIP, and down to RQ
 hwire m2 $mst_qb $qb_x_in $qb_y_in
@@ -261,15 +273,27 @@ vwire m2 $mst_qb $qb_y [expr {$nmos_bottom + 0.3}]
 pad_cut $pad_near $qb_y
 hwire m2 $mst_qb $qb_x $qb_y
 
-# HON stub, and HON down and across to the column on metal3
+# kk down from MST and under QB on metal1
+vwire m2 $mst_kk $kk_y [expr {$nmos_bottom + 0.3}] 0.18
+stack $mst_kk $kk_y via1
+hwire m1 $mst_kk $kk_x $kk_y
+stack $kk_x $kk_y via1
+hwire m2 $kk_x [strip $column_x 1] $kk_y
+
+# HON stub, over to the MBP gate, and down and across to the column on metal4
 set hon_stub [lindex $hon_drains 0]
 stub $hon_stub [expr {$pmos_top - 1.0}]
-set hon_out [strip 26.89 1]
+set y [expr {$pmos_top - 1.32}]
+set x $hon_gate_x
+rect m1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$mbp_x + 0.23}] [expr {$y + 0.115}]
+via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+hwire m2 $hon_stub $x $y
+set hon_out [strip 27.68 1]
 vwire m2 $hon_out $hon_y [expr {$nmos_bottom + 0.3}]
 hwire m2 $hon_out $hop_x $hon_y
-stack $hop_x $hon_y via2
-hwire m3 $hop_x $hon_x $hon_y 0.2
-stack $hon_x $hon_y via2
+stack $hop_x $hon_y {via2 via3}
+hwire m4 $hop_x $hon_x $hon_y 0.2
+stack $hon_x $hon_y {via2 via3}
 
 # RQ to the VDD5 rail
 pad_cut $pad_near $vdd_y
@@ -277,8 +301,9 @@ vdd_riser $pad_near $vdd_y
 
 # COLUMN
 
-# MDS, MKT, MKN and MPC stand one above the other right of the group, QB
-# runs up their left side, and HON and the VSS spine up their right side.
+# MDS, MTD1 and MBN stand one above the other right of the group,
+# and MKT, MKN and MPC above them. QB and honb run up their left side, and
+# HON and the VSS spine up their right side.
 rect m1 [expr {$spine_x - 0.3}] 0 [expr {$spine_x + 0.3}] [expr {$mpc_bottom - 0.5}]
 
 # MDS
@@ -297,30 +322,60 @@ pad_cut $pad_left $y
 hwire m2 $pad_left [strip $column_x -1] $y
 vwire m2 [strip $column_x -1] $y [expr {$bottom + 1}] 0.18
 
-# MKT
-set bottom $mkt_bottom
+# MTD1, TS from the trunk on metal4
+set bottom $mtd1_bottom
+set y [expr {$bottom + 0.5}]
 nmos 1 $column_x $bottom
 spine_tie $bottom
-vss_drop [strip $column_x -1] $bottom [expr {$bottom + 1}]
 column [strip $column_x 1] $bottom [expr {$bottom + 1}]
+stack [strip $column_x 1] $y {via2 via3}
+hwire m4 $trunk_x [strip $column_x 1] $y 0.3
+column [strip $column_x -1] $bottom [expr {$bottom + 1}]
+vwire m2 [strip $column_x -1] [expr {$mds_bottom + 4}] $y 0.18
+set y [gate_cut $column_x [expr {$column_x - 1.1}] [expr {$bottom + 1}]]
+hwire m2 $qb_x [expr {$column_x - 1.1}] $y
+vwire m2 $qb_x $y $qb_y
+
+# MBN
+set bottom $mbn_bottom
+set y [expr {$bottom + 0.5}]
+nmos 1 $column_x $bottom
+spine_tie $bottom
+vss_drop [strip $column_x 1] $bottom [expr {$bottom + 1}]
+column [strip $column_x -1] $bottom [expr {$bottom + 1}]
+stack [strip $column_x -1] $y via2
+hwire m3 $honb_x [strip $column_x -1] $y
+set honb_bottom $y
 set y [gate_cut $column_x [expr {$column_x + 1.1}] [expr {$bottom + 1}]]
+hwire m2 [expr {$column_x + 1.1}] $hon_x $y
+
+# MKT
+set bottom $mkt_bottom
+nmos 2 $column_x $bottom
+spine_tie $bottom
+vss_drop [strip $column_x -1] $bottom [expr {$bottom + 2}]
+column [strip $column_x 1] $bottom [expr {$bottom + 2}]
+set y [gate_cut $column_x [expr {$column_x + 1.1}] [expr {$bottom + 2}]]
 stack [expr {$column_x + 1.1}] $y {via2 via3}
 hwire m4 $trunk_x [expr {$column_x + 1.1}] $y 0.3
-set kk_bottom [expr {$bottom + 0.5}]
 
-# MKN
+# MKN, with QB up from RQ on metal1 under kk
 set bottom $mkn_bottom
 nmos 1 $column_x $bottom
 spine_tie $bottom
 column [strip $column_x -1] $bottom [expr {$bottom + 1}]
 column [strip $column_x 1] $bottom [expr {$bottom + 1}]
-vwire m2 [strip $column_x 1] $kk_bottom [expr {$bottom + 0.5}] 0.18
+vwire m2 [strip $column_x 1] $kk_y [expr {$bottom + 0.5}] 0.18
 set y [gate_cut $column_x [expr {$column_x + 1.1}] [expr {$bottom + 1}]]
 hwire m2 [expr {$column_x + 1.1}] $hon_x $y
 vwire m2 $hon_x $y $hon_y
-hwire m2 $qb_x [strip $column_x -1] [expr {$bottom + 0.5}]
+set y [expr {$bottom + 0.5}]
+stack $qb_x $qb_y via1
+vwire m1 $qb_x $qb_y $y
+stack $qb_x $y via1
+hwire m2 $qb_x [strip $column_x -1] $y
 
-# MPC
+# MPC, its gate on honb from MBP and MBN
 set bottom $mpc_bottom
 nmos 2 $column_x $bottom
 spine_tie $bottom
@@ -328,8 +383,9 @@ column [strip $column_x -1] $bottom [expr {$bottom + 2}]
 vdd_riser [strip $column_x -1] $bottom
 column [strip $column_x 1] $bottom [expr {$bottom + 2}]
 set y [gate_cut $column_x [expr {$column_x - 1.1}] [expr {$bottom + 2}]]
-hwire m2 $qb_x [expr {$column_x - 1.1}] $y
-vwire m2 $qb_x $qb_y $y
+hwire m2 $mbp_drain [expr {$column_x - 1.1}] $y 0.25
+stack $honb_x $y via2
+vwire m3 $honb_x $honb_bottom $y
 set y [expr {$bottom + 1}]
 set x [expr {$column_x + 1.4}]
 hwire m2 [strip $column_x 1] $x $y

@@ -10,25 +10,30 @@ T {TIMER} -620 -760 0 0 0.3 0.3 {}
 T {RT1-RT27, 29 um segments (about 770 kohm), and CT set
 the hold: RT x CT x ln(TS at the start / MKT's trip)} -620 -730 0 0 0.2 0.2 {}
 T {CT 29 x 29 um MIM: hold about 2 us at ss_cold,
-1.4 us or more at ff_hot} -300 -560 0 0 0.2 0.2 {}
-T {MSP W 8: SD follows VDD5 on an unpowered rail, so
-DRV1 is enabled from the first nanosecond of a zap} -60 -650 0 0 0.2 0.2 {}
-T {MSN W 1: switch near 3.1 V at 5 V,
+1.4 us or more at ff_hot from a 4.5 V supply} -300 -560 0 0 0.2 0.2 {}
+T {MSP W 4: sd0, and so SD, follows VDD5 on an unpowered
+rail, so DRV1 is enabled from the first nanosecond of a zap} -60 -650 0 0 0.2 0.2 {}
+T {MSN W 1: sd0 switches near 2.8 V at 5 V,
 a shallow dip of HOLD does nothing} -60 -150 0 0 0.2 0.2 {}
 T {MPC: follower that keeps CT charged to
 about VDD5 less a threshold while idle.
-It is off once the timer runs, and a
-collapsing rail cannot take the charge back} -300 -200 0 0 0.2 0.2 {}
+Its gate is HON inverted, so it is off while
+the timer runs, and a collapsing rail cannot
+take the charge back} -300 -200 0 0 0.2 0.2 {}
 T {MDS W 4: RT discharges CT only while the timer
 runs, so the idle rail carries no current} -620 140 0 0 0.2 0.2 {}
-T {MRP1, MRN1 trip near a third of VDD5, and MRP2, MRN2 restore the
-level: a partial SD left by a glitch that does not set the latch
-never starts the timer} 60 -760 0 0 0.2 0.2 {}
+T {MRP1, MRN1 trip near a third of VDD5, and MRP2 W 8, MRN2 W 2
+drive SD to DRV1 and the timer alike: the gate moves exactly when
+the timer starts, and a partial level left by a glitch that does
+not set the latch does neither} 60 -760 0 0 0.2 0.2 {}
 T {MST W 2: SD sets the latch within 0.2 ns, so a decision of
-0.5 ns starts a full hold however short SD is} 290 -150 0 0 0.2 0.2 {}
-T {MKN, MKT: keep QB low while the timer runs and CT is
-above about an NMOS threshold. The set wins over the
-end, so the clamp holds for the longer of latch and timer} 290 -90 0 0 0.2 0.2 {}
+0.5 ns starts a full hold however short SD is. MST returns
+through MKT, so the timer starts only with CT charged: the
+SD that follows VDD5 early in every power-up starts nothing} 290 -150 0 0 0.2 0.2 {}
+T {MKN, MKT W 2: keep QB low while the timer runs and CT
+is above about an NMOS threshold. The latch (SET and SD
+into DRV1) holds the clamp past the timer's end if it is
+still set, so the clamp holds for the longer of the two} 290 -90 0 0 0.2 0.2 {}
 T {RQ1-RQ12, 29 um segments (about 340 kohm): pull QB up to end the hold and on power-up.
 A resistor still acts on a 1 V rail, where every PMOS is off at -40 C} 290 -760 0 0 0.2 0.2 {}
 T {MIP W 2, MIN W 1: HON at full VDD5 swing} 700 -650 0 0 0.2 0.2 {}
@@ -306,7 +311,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MSP
-W=8
+W=4
 L=0.5
 nf=1
 mult=1
@@ -362,7 +367,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -400 0 0 {name=MRP2
-W=2
+W=8
 L=0.5
 nf=1
 mult=1
@@ -376,7 +381,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -250 0 0 {name=MRN2
-W=1
+W=2
 L=0.5
 nf=1
 mult=1
@@ -418,7 +423,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 550 -150 0 0 {name=MKT
-W=1
+W=2
 L=0.5
 nf=1
 mult=1
@@ -467,35 +472,35 @@ C {lab_pin.sym} -420 200 0 0 {name=p37 lab=HON}
 C {lab_pin.sym} -380 200 0 1 {name=p38 lab=VSS}
 C {lab_pin.sym} -230 -280 0 1 {name=p39 lab=VDD5}
 C {lab_pin.sym} -230 -220 0 1 {name=p40 lab=TS}
-C {lab_pin.sym} -270 -250 0 0 {name=p41 lab=QB}
+C {lab_pin.sym} -270 -250 0 0 {name=p41 lab=honb}
 C {lab_pin.sym} -230 -250 0 1 {name=p42 lab=VSS}
 C {lab_pin.sym} 20 -430 0 1 {name=p43 lab=VDD5}
-C {lab_pin.sym} 20 -370 0 1 {name=p44 lab=SD}
+C {lab_pin.sym} 20 -370 0 1 {name=p44 lab=sd0}
 C {lab_pin.sym} -20 -400 0 0 {name=p45 lab=HOLD}
 C {lab_pin.sym} 20 -400 0 1 {name=p46 lab=VDD5}
-C {lab_pin.sym} 20 -280 0 1 {name=p47 lab=SD}
+C {lab_pin.sym} 20 -280 0 1 {name=p47 lab=sd0}
 C {lab_pin.sym} 20 -220 0 1 {name=p48 lab=VSS}
 C {lab_pin.sym} -20 -250 0 0 {name=p49 lab=HOLD}
 C {lab_pin.sym} 20 -250 0 1 {name=p50 lab=VSS}
 C {lab_pin.sym} 120 -430 0 1 {name=p63 lab=VDD5}
 C {lab_pin.sym} 120 -370 0 1 {name=p64 lab=sdb}
-C {lab_pin.sym} 80 -400 0 0 {name=p65 lab=SD}
+C {lab_pin.sym} 80 -400 0 0 {name=p65 lab=sd0}
 C {lab_pin.sym} 120 -400 0 1 {name=p66 lab=VDD5}
 C {lab_pin.sym} 120 -280 0 1 {name=p67 lab=sdb}
 C {lab_pin.sym} 120 -220 0 1 {name=p68 lab=VSS}
-C {lab_pin.sym} 80 -250 0 0 {name=p69 lab=SD}
+C {lab_pin.sym} 80 -250 0 0 {name=p69 lab=sd0}
 C {lab_pin.sym} 120 -250 0 1 {name=p70 lab=VSS}
 C {lab_pin.sym} 220 -430 0 1 {name=p71 lab=VDD5}
-C {lab_pin.sym} 220 -370 0 1 {name=p72 lab=sdr}
+C {lab_pin.sym} 220 -370 0 1 {name=p72 lab=SD}
 C {lab_pin.sym} 180 -400 0 0 {name=p73 lab=sdb}
 C {lab_pin.sym} 220 -400 0 1 {name=p74 lab=VDD5}
-C {lab_pin.sym} 220 -280 0 1 {name=p75 lab=sdr}
+C {lab_pin.sym} 220 -280 0 1 {name=p75 lab=SD}
 C {lab_pin.sym} 220 -220 0 1 {name=p76 lab=VSS}
 C {lab_pin.sym} 180 -250 0 0 {name=p77 lab=sdb}
 C {lab_pin.sym} 220 -250 0 1 {name=p78 lab=VSS}
 C {lab_pin.sym} 370 -280 0 1 {name=p79 lab=QB}
-C {lab_pin.sym} 370 -220 0 1 {name=p80 lab=VSS}
-C {lab_pin.sym} 330 -250 0 0 {name=p81 lab=sdr}
+C {lab_pin.sym} 370 -220 0 1 {name=p80 lab=kk}
+C {lab_pin.sym} 330 -250 0 0 {name=p81 lab=SD}
 C {lab_pin.sym} 370 -250 0 1 {name=p82 lab=VSS}
 C {lab_pin.sym} 570 -280 0 1 {name=p83 lab=QB}
 C {lab_pin.sym} 570 -220 0 1 {name=p84 lab=kk}
@@ -630,3 +635,63 @@ C {lab_pin.sym} 510 -450 0 1 {name=p212 lab=q11}
 C {lab_pin.sym} 510 -430 0 1 {name=p213 lab=q11}
 C {lab_pin.sym} 490 -400 0 0 {name=p214 lab=VSS}
 C {lab_pin.sym} 510 -370 0 1 {name=p215 lab=QB}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 -100 0 0 {name=MTD1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} -80 -130 0 1 {name=p201 lab=TS}
+C {lab_pin.sym} -80 -70 0 1 {name=p202 lab=TD}
+C {lab_pin.sym} -120 -100 0 0 {name=p203 lab=QB}
+C {lab_pin.sym} -80 -100 0 1 {name=p204 lab=VSS}
+T {MTD1: empties CT into TD, which MDS holds at VSS, once QB rises
+while HON is still high, so the end of the hold is regenerative.
+Without it a 1 ohm supply held the latch half set after a fast ramp} -300 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -400 0 0 {name=MBP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -430 0 1 {name=p301 lab=VDD5}
+C {lab_pin.sym} 1020 -370 0 1 {name=p302 lab=honb}
+C {lab_pin.sym} 1020 -400 0 1 {name=p303 lab=VDD5}
+C {lab_pin.sym} 980 -400 0 0 {name=p304 lab=HON}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -250 0 0 {name=MBN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -280 0 1 {name=p305 lab=honb}
+C {lab_pin.sym} 1020 -220 0 1 {name=p306 lab=VSS}
+C {lab_pin.sym} 1020 -250 0 1 {name=p307 lab=VSS}
+C {lab_pin.sym} 980 -250 0 0 {name=p308 lab=HON}
+T {MBP, MBN: MPC charges CT only once HON has fallen.
+With MPC gated by QB the precharge held the latch half
+set on a stiff 5.5 V rail at ff_hot and 105 C} 960 -520 0 0 0.2 0.2 {}

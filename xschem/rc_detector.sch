@@ -11,6 +11,9 @@ T {bypass while HON is low} 40 -330 0 0 0.2 0.2 {}
 T {HON holds the clamp independent of the lag and
 keeps the bypass off while a line still drives the pin} 40 -310 0 0 0.2 0.2 {}
 T {bypass while GSB is low} 40 -210 0 0 0.2 0.2 {}
+T {RBY1, RBY2, about 57 kohm: hold the bypass near
+20 uA at a 7 V rail, so DETN follows a supply's
+climb of 10 V/us but lags a zap's edge of 0.2 V/ns} 140 -100 0 0 0.2 0.2 {}
 T {(gate still up, then for about 3 us)} 40 -190 0 0 0.2 0.2 {}
 T {L 1 um limits the current. DETN follows a supply
 ramp (about 10 V/us into C_DET) but lags a zap edge} 40 -170 0 0 0.2 0.2 {}
@@ -121,4 +124,22 @@ spiceprefix=X
 }
 C {lab_pin.sym} -120 -180 0 0 {name=p19 lab=GSB}
 C {lab_pin.sym} -80 -180 0 1 {name=p20 lab=VDD5}
-C {lab_pin.sym} -80 -150 0 1 {name=p21 lab=DETN}
+C {lab_pin.sym} -80 -150 0 1 {name=p21 lab=byp3}
+C {sky130_fd_pr/res_high_po.sym} 100 -80 2 1 {name=RBY1
+W=0.35
+L=29
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 100 -110 0 1 {name=p90 lab=byp3}
+C {lab_pin.sym} 100 -50 0 1 {name=p91 lab=byp4}
+C {lab_pin.sym} 80 -80 0 0 {name=p92 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 100 20 2 1 {name=RBY2
+W=0.35
+L=29
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 100 -10 0 1 {name=p93 lab=byp4}
+C {lab_pin.sym} 100 50 0 1 {name=p94 lab=DETN}
+C {lab_pin.sym} 80 20 0 0 {name=p95 lab=VSS}
