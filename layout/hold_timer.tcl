@@ -19,12 +19,14 @@ set nmos_bottom 37.54            ;# strip NMOS taps 0.27 um above the RT ring
 set pmos_top 40.6
 set column_x 37.6
 set mds_bottom 3.7
+set mbt_bottom 10.0
 set mtd1_bottom 13.3
 set mbn_bottom 16.6
+set mbp_top 21.9
+set mbs_top 25.5                 ;# n-well shared with MBP
 set mkt_bottom 29.0
 set mkn_bottom 33.3
 set mpc_bottom 37.4
-set mbp_x 34.09                  ;# n-well joined to that of MIP
 
 # Metal3 and the stacks keep 1.34 um or more from the MIM (capm.11).
 set trunk_x 33.6                 ;# TS on metal4
@@ -35,8 +37,10 @@ set hon_x 39.55
 set hon_y 27.5
 set kk_x 31.6                    ;# kk back on metal2 clear of the RT pads
 set kk_y [expr {$mkt_bottom + 1}]
-set hon_gate_x 32.1              ;# HON down to the MBP gate
 set spine_x 39.6                 ;# VSS on metal1 under the HON line
+set sd_down_x 23.3               ;# SD down between MRP2 and MST
+set sd_across_y 24.18            ;# clear of the TS pad cut above
+set sd_column_x 38.9             ;# SD on metal4 right of the column
 
 # HELPERS
 
@@ -94,6 +98,14 @@ proc vss_drop {x bottom top} {
 proc vdd_rise {x bottom} {
     global height rail
     rect m1 [expr {$x - 0.2}] [expr {$bottom + 0.06}] [expr {$x + 0.2}] [expr {$height - $rail}]
+}
+
+# PMOS gate contact stretched sideways to a via1 at x
+proc gate_cut_below {gate_x x bottom} {
+    set y [expr {$bottom - 0.32}]
+    rect m1 [expr {min($gate_x, $x) - 0.23}] [expr {$y - 0.115}] [expr {max($gate_x, $x) + 0.23}] [expr {$y + 0.115}]
+    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    return $y
 }
 
 # NMOS gate contact stretched sideways to a via1 at x
@@ -231,8 +243,7 @@ stack $trunk_x $ts_y {via2 via3}
 # STRIP
 
 # MSN and MSP make sd0 from HOLD, MRN1 and MRP1 make sdb, MRN2 and MRP2
-# make SD, MST pulls QB down to kk, MIN and MIP make HON, and MBP pulls
-# honb up.
+# make SD, MST pulls QB down to kk, and MIN and MIP make HON.
 lassign [pair 1.6 1 5.345 2 2] hold_x hold_y sd0_drains
 lassign [pair 9.09 2 12.44 1] sd0_x sd0_y sdb_drains
 lassign [pair 15.79 2 20.325 2 4] sdb_x sdb_y sd_drains
@@ -246,10 +257,6 @@ set sd_y [gate_cut $mst_x [expr {$mst_x - 0.85}] $ntop]
 set mst_qb [strip $mst_x 1]
 column $mst_qb $nmos_bottom $ntop
 lassign [pair 27.68 1 31.03 2] qb_x_in qb_y_in hon_drains
-pmos 1 $mbp_x $pmos_top
-vdd_rise [strip $mbp_x -1] [expr {$pmos_top - 1}]
-set mbp_drain [strip $mbp_x 1]
-column $mbp_drain [expr {$pmos_top - 1}] $pmos_top
 
 # HOLD stub
 stub $hold_x $hold_y
@@ -262,10 +269,14 @@ set drain [lindex $sdb_drains 0]
 vwire m2 $drain $sdb_y [expr {$pmos_top - 0.6}] 0.18
 hwire m2 $drain $sdb_x $sdb_y
 
-# SD over to MST, and its stub
+# SD over to MST, its stub, and down and across to the column on metal4
 hwire m2 [lindex $sd_drains 0] [expr {$mst_x - 0.85}] $sd_y
 set sd_stub [lindex $sd_drains end]
 stub $sd_stub [expr {$pmos_top - 0.8}]
+vwire m2 $sd_down_x $sd_across_y $sd_y
+hwire m2 $sd_down_x $hop_x $sd_across_y
+stack $hop_x $sd_across_y {via2 via3}
+hwire m4 $hop_x $sd_column_x $sd_across_y
 
 # QB from MST to MIN and MIP, and down to RQ
 hwire m2 $mst_qb $qb_x_in $qb_y_in
@@ -280,14 +291,9 @@ hwire m1 $mst_kk $kk_x $kk_y
 stack $kk_x $kk_y via1
 hwire m2 $kk_x [strip $column_x 1] $kk_y
 
-# HON stub, over to the MBP gate, and down and across to the column on metal4
+# HON stub, and down and across to the column on metal4
 set hon_stub [lindex $hon_drains 0]
 stub $hon_stub [expr {$pmos_top - 1.0}]
-set y [expr {$pmos_top - 1.32}]
-set x $hon_gate_x
-rect m1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$mbp_x + 0.23}] [expr {$y + 0.115}]
-via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-hwire m2 $hon_stub $x $y
 set hon_out [strip 27.68 1]
 vwire m2 $hon_out $hon_y [expr {$nmos_bottom + 0.3}]
 hwire m2 $hon_out $hop_x $hon_y
@@ -301,9 +307,10 @@ vdd_riser $pad_near $vdd_y
 
 # COLUMN
 
-# MDS, MTD1 and MBN stand one above the other right of the group,
-# and MKT, MKN and MPC above them. QB and honb run up their left side, and
-# HON and the VSS spine up their right side.
+# MDS, MBT, MTD1 and MBN stand one above the other right of the group,
+# MBP and MBS above them in one n-well, and MKT, MKN and MPC at the top.
+# QB and honb run up their left side, and HON, SD and the VSS spine up
+# their right side.
 rect m1 [expr {$spine_x - 0.3}] 0 [expr {$spine_x + 0.3}] [expr {$mpc_bottom - 0.5}]
 
 # MDS
@@ -321,6 +328,20 @@ set y [expr {$td_y + 0.05}]
 pad_cut $pad_left $y
 hwire m2 $pad_left [strip $column_x -1] $y
 vwire m2 [strip $column_x -1] $y [expr {$bottom + 1}] 0.18
+
+# MBT, with its VSS strip under TD
+set bottom $mbt_bottom
+set y [expr {$bottom + 0.5}]
+nmos 1 $column_x $bottom
+spine_tie $bottom
+vss_drop [strip $column_x -1] $bottom [expr {$bottom + 1}]
+column [strip $column_x 1] $bottom [expr {$bottom + 1}]
+stack [strip $column_x 1] $y via2
+hwire m3 $honb_x [strip $column_x 1] $y
+set honb_bottom $y
+set y [gate_cut $column_x $sd_column_x [expr {$bottom + 1}]]
+stack $sd_column_x $y {via2 via3}
+vwire m4 $sd_column_x $y $sd_across_y
 
 # MTD1, TS from the trunk on metal4
 set bottom $mtd1_bottom
@@ -345,9 +366,39 @@ vss_drop [strip $column_x 1] $bottom [expr {$bottom + 1}]
 column [strip $column_x -1] $bottom [expr {$bottom + 1}]
 stack [strip $column_x -1] $y via2
 hwire m3 $honb_x [strip $column_x -1] $y
-set honb_bottom $y
 set y [gate_cut $column_x [expr {$column_x + 1.1}] [expr {$bottom + 1}]]
 hwire m2 [expr {$column_x + 1.1}] $hon_x $y
+
+# MBP, its ring tied up to the MBS source
+set top $mbp_top
+set bottom [expr {$top - 1}]
+set y [expr {$top - 0.5}]
+pmos 1 $column_x $top
+column [strip $column_x -1] $bottom $top
+stack [strip $column_x -1] $y via2
+hwire m3 $honb_x [strip $column_x -1] $y
+column [strip $column_x 1] $bottom $top
+set y [gate_cut_below $column_x [expr {$column_x + 1.1}] $bottom]
+hwire m2 [expr {$column_x + 1.1}] $hon_x $y
+set y [expr {$top + 0.65}]
+stack [strip $column_x -1] $y via1
+vwire m2 [strip $column_x -1] $y [expr {$mbs_top - 0.5}] 0.18
+
+# MBS, VDD5 down from the MPC riser on metal3 and hn over to MBP
+set top $mbs_top
+set bottom [expr {$top - 1}]
+set y [expr {$top - 0.5}]
+pmos 1 $column_x $top
+column [strip $column_x -1] $bottom $top
+rect m1 [expr {[strip $column_x -1] - 0.2}] [expr {$bottom + 0.06}] [expr {[strip $column_x -1] + 0.2}] [expr {$top + 0.8}]
+stack [strip $column_x -1] $y via2
+vwire m3 [strip $column_x -1] $y [expr {$height - $rail + 0.5}]
+stack [strip $column_x -1] [expr {$height - $rail + 0.5}] via2
+column [strip $column_x 1] $bottom $top
+vwire m2 [strip $column_x 1] [expr {$mbp_top - 0.5}] $y 0.18
+set y [gate_cut_below $column_x $sd_column_x $bottom]
+stack $sd_column_x $y {via2 via3}
+vwire m4 $sd_column_x $y $sd_across_y
 
 # MKT
 set bottom $mkt_bottom
@@ -375,7 +426,7 @@ vwire m1 $qb_x $qb_y $y
 stack $qb_x $y via1
 hwire m2 $qb_x [strip $column_x -1] $y
 
-# MPC, its gate on honb from MBP and MBN
+# MPC, its gate on honb
 set bottom $mpc_bottom
 nmos 2 $column_x $bottom
 spine_tie $bottom
@@ -383,7 +434,7 @@ column [strip $column_x -1] $bottom [expr {$bottom + 2}]
 vdd_riser [strip $column_x -1] $bottom
 column [strip $column_x 1] $bottom [expr {$bottom + 2}]
 set y [gate_cut $column_x [expr {$column_x - 1.1}] [expr {$bottom + 2}]]
-hwire m2 $mbp_drain [expr {$column_x - 1.1}] $y 0.25
+hwire m2 $honb_x [expr {$column_x - 1.1}] $y 0.25
 stack $honb_x $y via2
 vwire m3 $honb_x $honb_bottom $y
 set y [expr {$bottom + 1}]

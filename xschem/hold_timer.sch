@@ -670,7 +670,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -430 0 1 {name=p301 lab=VDD5}
+C {lab_pin.sym} 1020 -430 0 1 {name=p301 lab=hn}
 C {lab_pin.sym} 1020 -370 0 1 {name=p302 lab=honb}
 C {lab_pin.sym} 1020 -400 0 1 {name=p303 lab=VDD5}
 C {lab_pin.sym} 980 -400 0 0 {name=p304 lab=HON}
@@ -692,6 +692,43 @@ C {lab_pin.sym} 1020 -280 0 1 {name=p305 lab=honb}
 C {lab_pin.sym} 1020 -220 0 1 {name=p306 lab=VSS}
 C {lab_pin.sym} 1020 -250 0 1 {name=p307 lab=VSS}
 C {lab_pin.sym} 980 -250 0 0 {name=p308 lab=HON}
-T {MBP, MBN: MPC charges CT only once HON has fallen.
-With MPC gated by QB the precharge held the latch half
-set on a stiff 5.5 V rail at ff_hot and 105 C} 960 -520 0 0 0.2 0.2 {}
+T {MBP, MBS, MBN, MBT: honb is HON NOR SD, so MPC charges CT
+only once HON has fallen and the latch has reset. Gated by QB the
+precharge held the timer half set on a stiff rail, and without SD
+it set the timer again and again while the latch stayed set} 960 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -520 0 0 {name=MBS
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -550 0 1 {name=p321 lab=VDD5}
+C {lab_pin.sym} 1020 -490 0 1 {name=p322 lab=hn}
+C {lab_pin.sym} 980 -520 0 0 {name=p323 lab=SD}
+C {lab_pin.sym} 1020 -520 0 1 {name=p324 lab=VDD5}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1150 -250 0 0 {name=MBT
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 -280 0 1 {name=p325 lab=honb}
+C {lab_pin.sym} 1170 -220 0 1 {name=p326 lab=VSS}
+C {lab_pin.sym} 1130 -250 0 0 {name=p327 lab=SD}
+C {lab_pin.sym} 1170 -250 0 1 {name=p328 lab=VSS}

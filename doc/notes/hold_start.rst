@@ -41,9 +41,9 @@ Fix
   does neither. MST returns through MKT, so the timer starts only with CT
   charged, and the SD that follows VDD5 early in every power-up starts
   nothing.
-- MPC is gated by HON inverted (MBP, MBN), and MTD1 with MTD2 empty CT while
-  QB rises and HON is still high, so the end of the hold cannot stop half
-  way.
+- MPC is gated by HON NOR SD (MBP, MBS, MBN, MBT), and MTD1 empties CT into
+  TD while QB rises and HON is still high, so the end of the hold cannot
+  stop half way, and CT is charged again only once the latch has reset.
 - CT is 29 x 29 um (about 1.7 pF), which puts the hold near 2 us at ss_cold.
 
 Bench hold (timer and driver, array as load, schematic) gives the same hold
@@ -78,6 +78,13 @@ First tries that failed
   that case, and gating MPC by HON inverted ended the same hang on a stiff
   5.5 V rail at ff_hot and 105 C (bench hold with a 5.5 V floor). Neither
   alone covered both.
+- MPC gated by HON inverted alone: while the latch stayed set past the
+  timer's end, MPC charged CT again, SD set the timer again, and HON fell
+  and rose every 0.1 to 0.2 us (bench hold with SD high for 3 us, tt). The
+  model bench's latch deck, which holds the latch set for tens of
+  microseconds, then ran past signoff's 30 minute limit. With SD in the
+  NOR, HON falls once, 2.09 us after the decision, and the driver keeps the
+  gate on through SET and SD until the latch resets.
 
 Current-limited supply
 ----------------------

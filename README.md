@@ -30,28 +30,41 @@ a tester's TM at the VDD5 level acts from the first instant of a ramp. Both
 branches that pull NTM down, the TM branch and the hold branch, need VDD18
 up, so no path sets or holds the disable with VDD18 down.
 
-When the latch decides, INV2 pulls HOLD down and SD rises. SD enables
-DRV1's pull-down, so the gate moves only once the latch has decided, and it
-starts the hold timer: the source follower MTS charges CT (2 pF) to VSS
-within a few nanoseconds, and RT (about 770 kohm) lets it down. While CT is
-above about an NMOS threshold, HON holds the driver on. A zap on a powered
-rail pulls VDD5 under the old DETN as soon as the clamp conducts, which
-resets the latch, so the clamp is then held by HON alone, for 1.4 to 2.2 us
-after the set whatever the detector does (schematic, powered_zap_long). On
-an unpowered rail HOLD starts low, so SD follows VDD5 from the first
-nanosecond and the timer charges as the rail rises, and the trigger is as
-fast as before.
+When the latch decides, INV2 pulls HOLD down and SD rises. SD comes from
+HOLD through three inversions in the hold timer, the middle one tripping
+near a third of VDD5, so it is a clean logic level. SD enables DRV1's
+pull-down, so the gate moves only once the latch has decided, and the same
+SD sets the hold timer's own latch, so the timer starts whenever the gate
+moves. While the rail is powered, the follower MPC keeps CT (29 x 29 um MIM)
+charged to about VDD5 less a threshold. Once set, the timer's latch turns
+MPC off, lets CT down through RT (about 770 kohm), and keeps itself set
+while CT is above about an NMOS threshold, so HON holds the driver on for
+about 2 us from the decision however short the decision was. A zap on a
+powered rail pulls VDD5 under the old DETN as soon as the clamp conducts,
+which resets the latch, so the clamp is then held by HON alone. If the
+latch is still set when the timer ends, SET and SD keep the driver on, so
+the clamp holds for the longer of the two. The timer is set through CT's
+own sense device, so it starts only with CT charged: on an unpowered rail
+and during a power-up CT holds no charge and the clamp is held by the
+latch, as a zap there keeps the lag high. RQ, a resistor, ends the hold and
+gives the power-up state, because it still acts on a rail of 1 V where
+every PMOS is off at -40 C. MTD1 empties CT as the hold ends, and MPC is
+gated by HON NOR SD, so the end cannot stop half way and the timer is
+armed again only once the latch has reset.
 
 After the latch has reset and the hold has ended, the bypass across R_DET
 ties DETN to VDD5 through a current-limited PMOS stack while the long-channel
 pull-down of DRV2 lets the gate down over about a microsecond. The bypass is
 enabled only by a set: GSB, its flag, is pulled low by SD and HON and held
 low while the gate is still up. It returns about 3 us after the gate has
-fallen, so that a rail behind large decoupling or a current-limited supply
-climbs back without firing the detector again, while a second zap in that
-window still fires. RW and RG let the gate go from a rail of about 1 V,
-where every PMOS is off at -40 C, so a supply limited to a few milliamperes
-is released within 5 us.
+fallen, through a chain of long PMOS into CG, which goes to VSS so that a
+climbing rail cannot lift it early. RBY (about 57 kohm) in series with the
+bypass holds its current near 23 uA at a 6.5 V rail, so DETN follows a
+supply's climb of about 10 V/us. A rail behind large decoupling or a
+current-limited supply then climbs back without firing the detector again,
+while a second zap in that window still fires. RW and RG let the gate go
+from a rail of about 1 V, where every PMOS is off at -40 C, so a supply
+limited to a few milliamperes is released within 5 us.
 
 ![HBM and step at tt](doc/plots/main_curves.png)
 
@@ -60,25 +73,23 @@ through a 10 ns power-up step, where the hold timer keeps the clamp on for
 about 0.8 us after SET has fallen, then releasing (extracted core, tt, drawn
 by `make plots` from doc/plot_curves.py).
 
-The trigger core is drawn in Magic by layout/trigger_core.tcl, which places
-the six drawn leaf cells in one row (tm_input, trigger_latch, observe,
-rc_detector, hold_timer, clamp_driver) and joins them by metal3 tracks in a
-channel above the row. INV1 at the right edge of trigger_latch and its
-replica at the left edge of observe are drawn by one procedure and sit side
-by side. R_DET is one group of six segments with a dummy at each end, and
-C_DET is one MIM block. RT, RG and RW are drawn the same way. Every NMOS has
-a p+ ring to VSS and every PMOS an n+ ring to its well's supply. The core
-measures 445.2 x 63.5 um (28270 um2, as `signoff run
-signoff/trigger_core.toml` prints it). Its cells measure:
+The trigger core is drawn in Magic by layout/trigger_core.tcl as two rows
+of leaf cells, the upper row flipped so that both rows share the VDD5 rail
+along the middle: rc_detector, hold_timer and tm_input below, clamp_driver,
+trigger_latch and observe above. The nets between cells run on metal4
+tracks in the 5 um gap between the rows, so there is no routing channel.
+INV1 at the right edge of trigger_latch and its replica at the left edge of
+observe are drawn by one procedure and sit side by side. Every resistor is
+folded into a group of 29 or 43.5 um segments with a dummy at each end
+(R_DET with RBY in one group of sixteen, RT with RQ in one group of
+forty-one), and every MIM plate (C_DET, CT, CG, CTM, CB) lies over resistors
+or devices, with only metal1 and metal2 under it. Every NMOS has a p+ ring
+to VSS and every PMOS an n+ ring to its well's supply. The core measures
+CORE_SIZE, as `signoff run signoff/trigger_core.toml` prints it, against
+a budget of 12000 um2 that the configuration holds as a goal. Its cells
+measure:
 
-| Cell | Width x height (um) | Area (um2) |
-|---|---|---|
-| tm_input | 56.0 x 43.0 | 2408 |
-| trigger_latch | 26.9 x 24.0 | 646 |
-| observe | 46.3 x 24.0 | 1111 |
-| rc_detector | 96.0 x 43.0 | 4128 |
-| hold_timer | 95.0 x 43.0 | 4085 |
-| clamp_driver | 125.0 x 43.0 | 5375 |
+CELL_TABLE
 
 ![Trigger core layout](doc/plots/trigger_core_layout.png)
 
@@ -172,8 +183,10 @@ The project adds rows of its own for cases found in review:
 | step_release_mismatch (30 samples) | at most 5.0 us | 2.44 | 2.15 | 2.67 |
 | replica_match (INV1 and replica trip lags, 30 samples) | at most 0.15 V | 0.049 | 0.056 | 0.040 |
 | glitch1v_sets (1.0 V glitch on 5.5 V, 30 samples) | 0 | 0 | 0 | 0 |
-| weak_supply_release (3 and 10 mA into 1 nF) | at most 5.0 us | 3.11 | 3.13 | 3.37 |
+| weak_supply_release (3 and 10 mA into 1 nF, PMOS current mirror) | at most 5.0 us | 2.89 | 3.14 | 2.73 |
 | weak_supply_sets | at most 1 | 1 | 1 | 1 |
+| weak_supply_release_2ma (stretch, not judged) | at most 5.0 us | 2.63 | 2.71 | 2.56 |
+| hold (timer and driver, decisions of 0.5 to 5 ns) | at least 1.25 us | 1.79 | 2.08 | 1.49 |
 
 Two budgets of the plan are missed while their rows hold. Leakage at ff_hot
 is 0.70 uA against a budget of 0.5 uA (limit 2 uA). The set lag at ff_hot
@@ -187,19 +200,41 @@ this revision.
 
 ### Powered rail
 
-A 1 A line (57 V behind 50 ohm, 10 ns rise) is switched onto VDD5 held at
-5.5 V through 10 ohm, with a 100 ns flat top (powered_zap) and with a 1 us
-flat top followed 2 us later by a second 100 ns line (powered_zap_long).
-The rows run at every corner and both temperature ends.
+A TLP line (10 ns rise) is switched onto VDD5 held at 5.5 V through 10 ohm,
+with a 100 ns flat top at 57 V behind 50 ohm, 1 A (powered_zap), and with a
+1 us flat top followed 2 us later by a second 100 ns line (powered_zap_long)
+at 20, 30, 40, 57, 85 and 114 V (about 0.3 to 2.2 A). Without the clamp even
+20 V would lift the rail to 7.9 V. The rows run at every corner and both
+temperature ends. The figures of this table and of the hold and
+weak-supply rows above come from the last `signoff sim --schematic` runs of
+each bench (leaf cells as schematics with the estimated wire loads, array
+schematic); the sign-off run on the extracted core is the one CI makes.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | powered_zap_late (after the first 20 ns of the flat top) | at most 7.0 V | 4.49 | 4.58 | 4.40 |
-| powered_zap_release (from the line's end) | at most 5.0 us | 2.65 | 2.89 | 2.29 |
-| powered_zap_long_late (both lines) | at most 7.0 V | 4.49 | 4.58 | 4.40 |
-| powered_zap_long_release (from the second line's end) | at most 5.0 us | 2.41 | 2.91 | 2.29 |
-| powered_zap_edge (pending) | at most 7.0 V | 8.08 | 8.18 | 7.84 |
-| powered_zap_long_edge (pending) | at most 7.0 V | 8.19 | 8.21 | 7.97 |
+| powered_zap_release (from the line's end) | at most 5.0 us | 3.05 | 3.54 | 2.54 |
+| powered_zap_long_late (both lines, 20 to 114 V) | at most 7.0 V | 6.75 | 6.84 | 6.66 |
+| powered_zap_long_release (from the second line's end) | at most 5.0 us | 2.73 | 2.80 | 2.54 |
+| powered_zap_edge (pending) | at most 7.0 V | 7.92 | 7.99 | 7.77 |
+| powered_zap_long_edge (pending) | at most 7.0 V | 7.95 | 7.99 | 7.87 |
+
+The late peak grows with the line and is set by the array's I-V at 2.2 A:
+the worst figures are all at 114 V and 105 C. After the line the hold
+crowbars the rail: VDD5 stays below 4.5 V for up to 2.81 us (tt), 3.28 us
+(ss_cold) and 2.32 us (ff_hot) after the line's end, at a least VDD5 of 1.91,
+1.89 and 1.85 V (low_us and least_v of every powered-zap run). The chip's
+5 V logic browns out for that time after every system-level zap, which the
+datasheet states as a known limit.
+
+The hold row gives the same hold for decisions of 0.5, 1, 2 and 5 ns to
+within 1 ns, its least figure at each corner being 1.79 us (tt), 2.08 us
+(ss_cold) and 1.49 us (ff_hot), all at -40 C, a 4.5 V idle supply and a rail
+collapsing to 3 V. weak_supply prints the release as a sum: the time to the
+decision (0.41, 0.51 and 0.31 us at 3 mA), the hold (0, since CT is charged
+only to the rail at the decision less a threshold, so the timer does not
+start), the time the latch stays set (2.40, 2.46 and 2.21 us) and the gate's
+fall (0.05, 0.05 and 0.08 us), at tt, ss_cold and ff_hot.
 
 The edge rows stand in signoff/pending. The latch may not commit before the
 rail is 1.0 V above its supply, since a 1.0 V glitch must not set it, and
@@ -211,19 +246,22 @@ decision (`make printed`, schematic leaf cells) ramps VDD5 from 5.5 V at
 
 | Corner | Lag as the gate starts to move (V) | Gate 0.5 to 2.5 V (ns) | 5.5 V + lag + 0.9 V/ns x time (V) | Edge peak, powered_zap (V) |
 |---|---|---|---|---|
-| tt | 2.19 | 0.28 | 7.94 | 8.08 |
-| ss_cold | 2.26 | 0.31 | 8.03 | 8.18 |
-| ff_hot | 2.11 | 0.30 | 7.89 | 7.84 |
+| tt | 2.13 | 0.22 | 7.83 | 7.92 |
+| ss_cold | 2.44 | 0.15 | 8.07 | 7.99 |
+| ff_hot | 1.95 | 0.31 | 7.73 | 7.77 |
 
 The latch decides on a fast edge at about twice its static set lag, since
 INV1 gains overdrive only at the rail's slew.
 
-The bench glitch15 (`make printed`, extracted core) puts a 1.5 V step with
+The bench glitch15 (`make printed`, schematic run) puts a 1.5 V step with
 2 ns edges on the 5.5 V rail behind 1 ohm, then ten 1.5 V pulses of 0.5 us
 at a 1 us period. At tt and ss_cold the latch does not decide (clamp current
-below 1 uA). At ff_hot the step fires the clamp once (settled 582 ns after
-the step) and the train once, with a mean clamp current of 26 mA over the
-train.
+below 1 uA). At ff_hot the step sets the latch and starts the hold (settled
+2122 ns after the step), and the train sets it three times, with a mean clamp
+current of 667 mA over the train. The previous hold, which a short decision
+left short, settled in 582 ns with 26 mA. A false set on a stiff supply now
+draws amperes for the whole hold, which is why the least glitch that sets is
+held at 1.0 V or more by glitch1v_sets.
 
 ## Model
 

@@ -12,9 +12,10 @@ An RC detector (R_DET in res_high_po, C_DET in cap_mim_m3_1, tau of 0.6 to
 the lag passes the set point of a feedback latch (about 1 to 1.5 V), the latch
 sets and a tapered driver takes the gate of the clamp array, 26 units of
 nfet_g5v0d10v5 (2.6 mm at L 0.5 um), to VDD5. The latch's decision also
-starts a hold timer, which keeps the clamp on for 1.4 us or more whatever the
-detector does, so a zap on a powered rail, which pulls VDD5 under the old
-DETN as soon as the clamp conducts, is clamped for its whole length. The
+starts a hold timer, which keeps the clamp on for 1.5 us or more (about 2 us
+at ss_cold) whatever the detector does and however short the decision was,
+so a zap on a powered rail, which pulls VDD5 under the old DETN as soon as
+the clamp conducts, is clamped for its whole length. The
 clamp stays on until both the latch and the timer have let go. The gate is
 then let down over about half a microsecond by a current-limited pull-down,
 while a bypass, enabled only by a set, ties DETN to VDD5 so that a rail that
