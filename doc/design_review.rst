@@ -236,9 +236,9 @@ signoff/vdd5_clamp.toml`` on the repaired, extracted core unless marked.
        which SD and HON pull low (note on the powered-rail hold).
      - Rows powered_zap_late and powered_zap_long_late: 4.40 to 4.58 V at
        every corner and both temperature ends. Releases 2.29 to 2.91 us. The
-       planted fault bypass_without_flag (MB3 and MB2 gated by VSS) takes the
-       long zap to 12.87 V at ff and -40 C and is caught by
-       powered_zap_long_late.
+       planted fault bypass_without_flag (MB3 and MB2 gated by VSS) took the
+       long zap to 12.87 V at ff and -40 C on that revision; with RBY in the
+       bypass (fourth review) it is caught by detector_tau instead.
    * - T2
      - After a 100 ns zap on a powered rail the half-on clamp held the supply
        at 2.2 to 2.8 V for up to 0.7 us; 1.0 V (ff_hot) to 1.4 V (ss_cold)

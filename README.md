@@ -74,22 +74,33 @@ about 0.8 us after SET has fallen, then releasing (extracted core, tt, drawn
 by `make plots` from doc/plot_curves.py).
 
 The trigger core is drawn in Magic by layout/trigger_core.tcl as two rows
-of leaf cells, the upper row flipped so that both rows share the VDD5 rail
-along the middle: rc_detector, hold_timer and tm_input below, clamp_driver,
-trigger_latch and observe above. The nets between cells run on metal4
+of leaf cells, the upper row flipped so that the two VDD5 rails face each
+other across the gap and are joined by metal1 straps: rc_detector,
+hold_timer and tm_input below, clamp_driver, trigger_latch and observe
+above. The nets between cells run on metal4
 tracks in the 5 um gap between the rows, so there is no routing channel.
 INV1 at the right edge of trigger_latch and its replica at the left edge of
 observe are drawn by one procedure and sit side by side. Every resistor is
 folded into a group of 29 or 43.5 um segments with a dummy at each end
 (R_DET with RBY in one group of sixteen, RT with RQ in one group of
-forty-one), and every MIM plate (C_DET, CT, CG, CTM, CB) lies over resistors
-or devices, with only metal1 and metal2 under it. Every NMOS has a p+ ring
+forty-one), and the MIM plates C_DET, CT, CG and CB lie over resistors or
+devices, with only metal1 and metal2 under it. Every NMOS has a p+ ring
 to VSS and every PMOS an n+ ring to its well's supply. The core measures
-CORE_SIZE, as `signoff run signoff/trigger_core.toml` prints it, against
+129.8 x 92.3 um (11983 um2), as `signoff run signoff/trigger_core.toml` prints it, against
 a budget of 12000 um2 that the configuration holds as a goal. Its cells
 measure:
 
-CELL_TABLE
+| Cell | Width x height (um) | Area (um2) |
+|---|---|---|
+| rc_detector | 36.3 x 43.0 | 1561 |
+| hold_timer | 40.2 x 44.0 | 1769 |
+| tm_input | 53.3 x 43.0 | 2292 |
+| clamp_driver | 81.0 x 43.0 | 3483 |
+| trigger_latch | 18.9 x 43.0 | 813 |
+| observe | 27.3 x 43.0 | 1174 |
+
+The single row of the previous revision measured 445.2 x 63.5 um
+(28270 um2).
 
 ![Trigger core layout](doc/plots/trigger_core_layout.png)
 
@@ -152,7 +163,7 @@ The trigger core's own configuration, signoff/trigger_core.toml, passes DRC
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trigger_delay (VDD5 at 1.5 V to GATE at 2.5 V, 2 kV HBM, -40 and 105 C) | at most 0.9 ns | 0.85 | 0.88 | 0.82 |
+| trigger_delay (VDD5 at 1.5 V to GATE at 2.5 V, 2 kV HBM, -40 and 105 C) | at most 0.9 ns | 0.855 | 0.888 | 0.824 |
 
 The project adds rows of its own for cases found in review:
 
@@ -281,12 +292,20 @@ doc/datasheet.md.
 
 The IP has no clocked logic, so the check's logic items (a bench around the
 model, the reset test in Icarus, the OpenROAD flow and a logic fault) do not
-apply. Four planted faults are caught: a hold branch gated by DET instead
+apply. Five planted faults are caught: a hold branch gated by DET instead
 of DIS (fails fast_ramp_dis), C_DET drawn at half its area (moves the
 model's tau to 0.31 to 0.45 us and fails detector_tau), the detector bypass
 enabled without the set flag, its HON and GSB devices tied to VSS as the
-first cut had it (fails powered_zap_long_late), and a missing via on R_DET's
-feed (fails LVS in signoff/trigger_core.toml).
+first cut had it (the bypass then shorts R_DET whenever the latch is unset,
+tau 0.12 us at tt, fails detector_tau), the first hold timer, whose CT
+charges only while SD is high (11.2 V in the flat top of a 40 V line at ff
+and -40 C, fails powered_zap_long_late), and a missing via on R_DET's feed
+(fails LVS in signoff/trigger_core.toml). The hold block bench does not
+catch the first timer: its full-swing decisions charge that timer's CT
+within 0.5 ns through the 30 um follower, and only the decision that the
+whole IP cuts short shows the fault. With RBY in the bypass, the long zap
+holds even without the flag, so bypass_without_flag is no longer caught by
+powered_zap_long_late as it was on the previous revision.
 
 ## Requirements
 
