@@ -69,9 +69,10 @@ limited to a few milliamperes is released within 5 us.
 ![HBM and step at tt](doc/plots/main_curves.png)
 
 The plot shows the latch (SET) holding the clamp through a 2 kV HBM zap and
-through a 10 ns power-up step, where the hold timer keeps the clamp on for
-about 0.8 us after SET has fallen, then releasing (extracted core, tt, drawn
-by `make plots` from doc/plot_curves.py).
+through a 10 ns power-up step, then releasing about 0.3 us after SET has
+fallen; on a rail that starts unpowered CT holds no charge, so the hold
+timer does not act (extracted core, tt, drawn by `make plots` from
+doc/plot_curves.py).
 
 The trigger core is drawn in Magic by layout/trigger_core.tcl as two rows
 of leaf cells, the upper row flipped so that the two VDD5 rails face each
@@ -140,19 +141,19 @@ the channel current that the specification states.
 | function_typical (HBM 2 kV peak) | at most 7.0 V | 4.31 | | |
 | function_corners (HBM, -40 and 105 C) | at most 7.0 V | 4.67 | 4.79 | 4.55 |
 | tlp_peak (1 A) | at most 7.0 V | 4.22 | 4.33 | 4.11 |
-| tlp_current | at least 1.0 A | 1.056 | 1.053 | 1.058 |
-| tlp_stretch (1.5 A, not judged) | at most 6.5 V | 5.09 | 4.90 | 5.38 |
-| step_on_time | at least 300 ns | 2151 | 1899 | 2306 |
-| step_release | at most 5.0 us | 2.32 | 2.02 | 2.54 |
-| ramp_current | at most 100 uA | 0.0041 | 0.0000031 | 0.65 |
+| tlp_current | at least 1.0 A | 1.06 | 1.05 | 1.06 |
+| tlp_stretch (1.5 A, not judged) | at most 6.5 V | 5.09 | 4.9 | 5.38 |
+| step_on_time | at least 300 ns | 1631 | 1827 | 1396 |
+| step_release | at most 5.0 us | 1.79 | 1.95 | 1.64 |
+| ramp_current | at most 100 uA | 0.0041 | 3.1e-06 | 0.653 |
 | powerup_latch | 0 | 0 | 0 | 0 |
 | glitch_latch (30 samples) | 0 | 0 | 0 | 0 |
 | glitch_settle (30 samples) | at most 200 ns | 0 | 0 | 0 |
-| tm_current | at most 50 uA | 0.16 | 0.0013 | 3.8 |
-| tm_observe | at most 50 ns | 5.5 | 5.9 | 2.3 |
-| leakage | at most 2 uA | | | 0.70 |
-| quiescent | at most 5 uW | 0.021 | | |
-| model_peak (model against transistors, 1 A TLP peak) | at most 5 % | 0.007 | 0.006 | 0.008 |
+| tm_current | at most 50 uA | 0.151 | 0.0012 | 3.71 |
+| tm_observe | at most 50 ns | 0.173 | 0.359 | 2.04 |
+| leakage | at most 2 uA | | | 0.704 |
+| quiescent | at most 5 uW | 0.0298 | | |
+| model_peak (model against transistors, 1 A TLP peak) | at most 5 % | 0.0118 | 0.006 | 0.016 |
 
 tm_observe is timed from the replica's output (REP), where the detector's
 state first shows, to TRIG_OBS, so the replica and both VDD5 inverters are
@@ -170,33 +171,33 @@ The project adds rows of its own for cases found in review:
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | step_sets (latch decisions in the step) | at most 1 | 1 | 1 | 1 |
-| decoupled_release (step into 33 nF) | at most 5.0 us | 2.47 | 2.16 | 2.72 |
+| decoupled_release (step into 33 nF) | at most 5.0 us | 1.95 | 2.08 | 1.81 |
 | decoupled_sets | at most 1 | 1 | 1 | 1 |
-| limited_release (100 mA into 47 nF) | at most 5.0 us | 2.39 | 2.39 | 2.70 |
+| limited_release (100 mA into 47 nF) | at most 5.0 us | 2.44 | 2.46 | 2.41 |
 | limited_sets | at most 1 | 1 | 1 | 1 |
-| observe_unpowered (TRIG_OBS peak, VDD5 absent) | at most 0.2 V | 6e-7 | 4e-7 | 6e-7 |
-| fast_ramp_dis (DIS peak, 50 ns ramp, TM floating) | at most 0.5 V | 0.16 | 0.18 | 0.15 |
-| fast_ramp_on_time | at least 300 ns | 3307 | 3363 | 3240 |
-| hbm_dis, tlp_dis, tlp15_dis (DIS peak) | at most 0.5 V | 0.25 | 0.25 | 0.25 |
-| hbm8k_dis (8 kV, VDD18 floating) | at most 0.5 V | 0.33 | 0.33 | 0.33 |
+| observe_unpowered (TRIG_OBS peak, VDD5 absent) | at most 0.2 V | 3.7e-08 | 3.4e-08 | 5.7e-08 |
+| fast_ramp_dis (DIS peak, 50 ns ramp, TM floating) | at most 0.5 V | 0.139 | 0.149 | 0.124 |
+| fast_ramp_on_time | at least 300 ns | 1443 | 1499 | 1402 |
+| hbm_dis, tlp_dis, tlp15_dis (DIS peak) | at most 0.5 V | 0.206 | 0.204 | 0.207 |
+| hbm8k_dis (8 kV, VDD18 floating) | at most 0.5 V | 0.279 | 0.282 | 0.276 |
 | hbm8k_late (VDD5 after 200 ns) | at most 7.0 V | 5.31 | 5.44 | 5.18 |
-| hbm8k_vdd18_dis (8 kV, VDD18 up) | at most 0.5 V | 0.33 | 0.33 | 0.33 |
-| hbm8k_vdd18_late | at most 7.0 V | 5.31 | 5.44 | 5.18 |
-| tlp_vdd18_dis (1 A, VDD18 up) | at most 0.5 V | 0.22 | 0.22 | 0.22 |
+| hbm8k_vdd18_dis (8 kV, VDD18 up) | at most 0.5 V | 0.278 | 0.282 | 0.276 |
+| hbm8k_vdd18_late | at most 7.0 V | 5.31 | 5.43 | 5.18 |
+| tlp_vdd18_dis (1 A, VDD18 up) | at most 0.5 V | 0.184 | 0.179 | 0.189 |
 | tlp_vdd18_peak | at most 7.0 V | 4.22 | 4.33 | 4.11 |
-| detector_tau (model bench, extracted core) | 0.55 to 0.95 us | 0.73 | 0.87 | 0.60 |
+| detector_tau (model bench, extracted core) | 0.55 to 0.95 us | 0.753 | 0.897 | 0.621 |
 | latch_set_lag_2v2, _5v5 | at most 1.6 V | 1.31 | 1.46 | 1.13 |
-| latch_reset_lag_2v2, _5v5 | at least 0.4 V | 0.45 | 0.46 | 0.47 |
-| latch_hysteresis_2v2, _5v5 | at least 0.15 V | 0.177 | 0.193 | 0.157 |
-| fast_ramp_dis_mismatch (30 samples) | at most 0.5 V | 0.17 | 0.18 | 0.15 |
-| tm_observe_mismatch (30 samples) | at most 50 ns | 6.2 | 6.3 | 5.2 |
+| latch_reset_lag_2v2, _5v5 | at least 0.4 V | 0.455 | 0.457 | 0.468 |
+| latch_hysteresis_2v2, _5v5 | at least 0.15 V | 0.177 | 0.193 | 0.156 |
+| fast_ramp_dis_mismatch (30 samples) | at most 0.5 V | 0.14 | 0.15 | 0.126 |
+| tm_observe_mismatch (30 samples) | at most 50 ns | 0.485 | 3.33 | 2.65 |
 | step_sets_mismatch (30 samples) | at most 1 | 1 | 1 | 1 |
-| step_release_mismatch (30 samples) | at most 5.0 us | 2.44 | 2.15 | 2.67 |
-| replica_match (INV1 and replica trip lags, 30 samples) | at most 0.15 V | 0.049 | 0.056 | 0.040 |
+| step_release_mismatch (30 samples) | at most 5.0 us | 1.86 | 2.02 | 1.68 |
+| replica_match (INV1 and replica trip lags, 30 samples) | at most 0.15 V | 0.0455 | 0.0515 | 0.0354 |
 | glitch1v_sets (1.0 V glitch on 5.5 V, 30 samples) | 0 | 0 | 0 | 0 |
-| weak_supply_release (3 and 10 mA into 1 nF, PMOS current mirror) | at most 5.0 us | 2.89 | 3.14 | 2.73 |
+| weak_supply_release (3 and 10 mA into 1 nF, PMOS current mirror) | at most 5.0 us | 3.18 | 3.34 | 3.03 |
 | weak_supply_sets | at most 1 | 1 | 1 | 1 |
-| weak_supply_release_2ma (stretch, not judged) | at most 5.0 us | 2.63 | 2.71 | 2.56 |
+| weak_supply_release_2ma (stretch, not judged) | at most 5.0 us | 2.75 | 3.19 | 2.96 |
 | hold (timer and driver, decisions of 0.5 to 5 ns) | at least 1.25 us | 1.79 | 2.08 | 1.49 |
 
 Two budgets of the plan are missed while their rows hold. Leakage at ff_hot
@@ -216,32 +217,33 @@ with a 100 ns flat top at 57 V behind 50 ohm, 1 A (powered_zap), and with a
 1 us flat top followed 2 us later by a second 100 ns line (powered_zap_long)
 at 20, 30, 40, 57, 85 and 114 V (about 0.3 to 2.2 A). Without the clamp even
 20 V would lift the rail to 7.9 V. The rows run at every corner and both
-temperature ends. The figures of this table and of the hold and
-weak-supply rows above come from the last `signoff sim --schematic` runs of
-each bench (leaf cells as schematics with the estimated wire loads, array
-schematic); the sign-off run on the extracted core is the one CI makes.
+temperature ends. The figures of this table, like those above, come from
+the sign-off run on the extracted core (array schematic) of `.ci/run` in a
+clean clone; the prose below gives figures of schematic runs where it says
+so.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| powered_zap_late (after the first 20 ns of the flat top) | at most 7.0 V | 4.49 | 4.58 | 4.40 |
-| powered_zap_release (from the line's end) | at most 5.0 us | 3.05 | 3.54 | 2.54 |
+| powered_zap_late (after the first 20 ns of the flat top) | at most 7.0 V | 4.49 | 4.58 | 4.4 |
+| powered_zap_release (from the line's end) | at most 5.0 us | 3.22 | 3.7 | 2.71 |
 | powered_zap_long_late (both lines, 20 to 114 V) | at most 7.0 V | 6.75 | 6.84 | 6.66 |
-| powered_zap_long_release (from the second line's end) | at most 5.0 us | 2.73 | 2.80 | 2.54 |
-| powered_zap_edge (pending) | at most 7.0 V | 7.92 | 7.99 | 7.77 |
-| powered_zap_long_edge (pending) | at most 7.0 V | 7.95 | 7.99 | 7.87 |
+| powered_zap_long_release (from the second line's end) | at most 5.0 us | 2.59 | 2.77 | 2.71 |
+| powered_zap_edge (pending) | at most 7.0 V | 8.00 | 7.99 | 7.98 |
+| powered_zap_long_edge (pending) | at most 7.0 V | 8.00 | 7.99 | 7.98 |
 
 The late peak grows with the line and is set by the array's I-V at 2.2 A:
 the worst figures are all at 114 V and 105 C. After the line the hold
 crowbars the rail: VDD5 stays below 4.5 V for up to 2.81 us (tt), 3.28 us
 (ss_cold) and 2.32 us (ff_hot) after the line's end, at a least VDD5 of 1.91,
-1.89 and 1.85 V (low_us and least_v of every powered-zap run). The chip's
+1.89 and 1.85 V (low_us and least_v of every powered-zap run, schematic). The chip's
 5 V logic browns out for that time after every system-level zap, which the
 datasheet states as a known limit.
 
 The hold row gives the same hold for decisions of 0.5, 1, 2 and 5 ns to
-within 1 ns, its least figure at each corner being 1.79 us (tt), 2.08 us
+within 1 ns (schematic leaf cells), its least figure at each corner being 1.79 us (tt), 2.08 us
 (ss_cold) and 1.49 us (ff_hot), all at -40 C, a 4.5 V idle supply and a rail
-collapsing to 3 V. weak_supply prints the release as a sum: the time to the
+collapsing to 3 V. weak_supply prints the release as a sum (schematic
+runs): the time to the
 decision (0.41, 0.51 and 0.31 us at 3 mA), the hold (0, since CT is charged
 only to the rail at the decision less a threshold, so the timer does not
 start), the time the latch stays set (2.40, 2.46 and 2.21 us) and the gate's

@@ -64,59 +64,61 @@ decks run the extracted core.
 |---|---|---|---|---|---|---|
 | 2 kV HBM (100 pF, 1.5 kohm, 7.5 uH) into the unpowered VDD5 rail: peak at the VDD5 pin | 4.306 | 4.306 | 4.306 | at most 7 | V | yes |
 | 2 kV HBM into the unpowered VDD5 rail, at every corner and both ends of the temperature range | 3.936 | 4.047 to 4.672 | 4.793 | at most 7 | V | yes |
-| 1 A, 100 ns TLP, 10 ns rise, 50 ohm source into the unpowered rail, core extracted | 3.588 | 3.689 to 4.216 | 4.326 | at most 7 | V | yes |
+| 1 A, 100 ns TLP, 10 ns rise, 50 ohm source into the unpowered rail, core extracted | 3.588 | 3.689 to 4.217 | 4.326 | at most 7 | V | yes |
 | current into VDD5 at the end of the 1 A TLP plateau | 1.053 | 1.056 to 1.066 | 1.068 | at least 1 | A | yes |
 | 1.5 A, 100 ns TLP, 10 ns rise, 50 ohm source into the unpowered rail | 4.901 | 5.088 | 5.382 | at most 6.5 | V | yes (stretch, not judged) |
 | current into VDD5 at the end of the 1.5 A TLP plateau | 1.522 | 1.528 | 1.532 | at least 1.5 | A | yes (stretch, not judged) |
-| 10 ns step to 5.5 V from a 10 ohm source: time the clamp channel current stays above 100 mA | 1899 | 2151 | 2306 | at least 300 | ns | yes |
-| same step: time from the step to the last instant the clamp channel current exceeds 1 mA, in a 12 us window | 2.017 | 2.316 | 2.544 | at most 5 | us | yes |
-| peak clamp channel current during a 0 to 5.5 V ramp over 20 us | 3.114e-06 | 0.004121 | 0.6529 | at most 100 | uA | yes |
+| 10 ns step to 5.5 V from a 10 ohm source: time the clamp channel current stays above 100 mA | 1396 | 1631 | 1827 | at least 300 | ns | yes |
+| same step: time from the step to the last instant the clamp channel current exceeds 1 mA, in a 12 us window | 1.635 | 1.795 | 1.945 | at most 5 | us | yes |
+| peak clamp channel current during a 0 to 5.5 V ramp over 20 us | 3.114e-06 | 0.004122 | 0.6532 | at most 100 | uA | yes |
 | latch state (1 set, 0 unset) at the end of the 20 us ramp: the latch powers up unset | 0 | 0 | 0 | at most 0 |  | yes |
 | latch state (1 set, 0 unset) after a 500 mV step with a 2 ns edge on a 5.5 V rail | 0 | 0 | 0 | at most 0 |  | yes |
 | same step: time from the step to the last instant the clamp channel current exceeds 1 mA, 0 if it never does | 0 | 0 | 0 | at most 200 | ns | yes |
-| TM held high: peak clamp channel current during a 0 to 6.0 V ramp over 1 us and the rest of the tm run | 0.001293 | 0.1558 | 3.775 | at most 50 | uA | yes |
-| TM high: largest delay from an edge of the detector output DET (at VDD5/2) to the matching TRIG_OBS edge (at VDD18/2), over every DET edge once VDD5 has reached 3 V: the recovery after the ramp and both edges of a 10 ns step from 3 V to 6 V that follows it | 2.341 | 5.459 | 5.875 | at most 50 | ns | yes |
-| VDD5 current at 5.5 V, 105 C, fast corner, clamp idle | 0.7032 |  | 0.7032 | at most 2 | uA | yes |
-| VDD5 and VDD18 power at 5 V, typical, clamp idle | 0.02134 | 0.02134 | 0.02134 | at most 5 | uW | yes |
-| model against transistors on the VDD5 peak of the 1 A TLP, model parameters from block simulations at the same corner | 0.005547 | 0.006995 | 0.008365 | at most 5 | % | yes |
+| TM held high: peak clamp channel current during a 0 to 6.0 V ramp over 1 us and the rest of the tm run | 0.001241 | 0.1515 | 3.712 | at most 50 | uA | yes |
+| TM high: largest delay from an edge of the detector output DET (at VDD5/2) to the matching TRIG_OBS edge (at VDD18/2), over every DET edge once VDD5 has reached 3 V: the recovery after the ramp and both edges of a 10 ns step from 3 V to 6 V that follows it | 0.1735 | 0.1735 | 2.044 | at most 50 | ns | yes |
+| VDD5 current at 5.5 V, 105 C, fast corner, clamp idle | 0.7039 |  | 0.7039 | at most 2 | uA | yes |
+| VDD5 and VDD18 power at 5 V, typical, clamp idle | 0.02983 | 0.02983 | 0.02983 | at most 5 | uW | yes |
+| model against transistors on the VDD5 peak of the 1 A TLP, model parameters from block simulations at the same corner | 0.005965 | 0.01176 | 0.01605 | at most 5 | % | yes |
 | 10 ns step to 5.5 V from 10 ohm: latch set events in the 12 us window, a second one is a re-fire | 1 | 1 | 1 | at most 1 |  | yes |
-| the 10 ohm step with 33 nF on the rail: last instant the clamp channel current exceeds 1 mA | 2.156 | 2.465 | 2.716 | at most 5 | us | yes |
+| the 10 ohm step with 33 nF on the rail: last instant the clamp channel current exceeds 1 mA | 1.806 | 1.946 | 2.084 | at most 5 | us | yes |
 | the 10 ohm step with 33 nF on the rail: latch set events | 1 | 1 | 1 | at most 1 |  | yes |
-| 5.5 V supply limited to 100 mA into 47 nF: last instant the clamp channel current exceeds 1 mA | 2.394 | 2.394 | 2.703 | at most 5 | us | yes |
+| 5.5 V supply limited to 100 mA into 47 nF: last instant the clamp channel current exceeds 1 mA | 2.407 | 2.437 | 2.455 | at most 5 | us | yes |
 | 5.5 V supply limited to 100 mA into 47 nF: latch set events | 1 | 1 | 1 | at most 1 |  | yes |
-| VDD18 and TM up while VDD5 is absent, then a 100 us VDD5 ramp: TRIG_OBS stays low | 4.334e-07 | 6.112e-07 | 6.112e-07 | at most 0.2 | V | yes |
-| VDD5 0 to 5.5 V in 50 ns through 1 ohm, VDD18 up, TM floating on its pad: DIS peak, the disable never rises | 0.1464 | 0.1644 | 0.1769 | at most 0.5 | V | yes |
-| same ramp: the clamp conducts above 100 mA for at least as long as on the specification's step | 3240 | 3307 | 3363 | at least 300 | ns | yes |
-| 2 kV HBM into the unpowered rail, VDD18 floating: DIS peak | 0.2316 | 0.2358 to 0.2465 | 0.2467 | at most 0.5 | V | yes |
-| 1 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.2156 | 0.2168 to 0.2224 | 0.2258 | at most 0.5 | V | yes |
-| 1.5 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.2238 | 0.2261 | 0.2294 | at most 0.5 | V | yes |
-| 8 kV HBM into the unpowered rail, VDD18 floating, TM floating on its pad: DIS peak | 0.2712 | 0.2736 to 0.3298 | 0.3326 | at most 0.5 | V | yes |
-| same zap: largest VDD5 after 200 ns, which climbs far above 7 V when the clamp is cut mid-zap | 4.463 | 4.583 to 5.308 | 5.435 | at most 7 | V | yes |
-| 8 kV HBM into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.2701 | 0.2724 to 0.3283 | 0.3313 | at most 0.5 | V | yes |
-| same zap: largest VDD5 after 200 ns | 4.463 | 4.583 to 5.308 | 5.436 | at most 7 | V | yes |
-| 1 A TLP into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.2147 | 0.2158 to 0.2213 | 0.2246 | at most 0.5 | V | yes |
-| same pulse: VDD5 peak, as the specification's TLP row | 3.588 | 3.689 to 4.216 | 4.326 | at most 7 | V | yes |
-| R_DET times C_DET of the extracted core, from the DETN step of the model bench: long enough for 300 ns of on-time, short enough that a slow power-up lags well below the set point | 0.603 | 0.7318 | 0.8724 | at least 0.55 and at most 0.95 | us | yes |
-| latch alone, VDD5 at 2.2 V, DETN swept slowly down: lag VDD5 - DETN at which SET rises | 0.8117 | 0.9757 | 1.131 | at most 1.6 | V | yes |
-| as latch_set_lag_2v2 with VDD5 at 5.5 V | 1.129 | 1.309 | 1.462 | at most 1.6 | V | yes |
-| latch alone, VDD5 at 2.2 V, DETN swept back up: lag at which SET falls, so the latch always resets on a stiff supply | 0.4548 | 0.4548 | 0.4676 | at least 0.4 | V | yes |
-| as latch_reset_lag_2v2 with VDD5 at 5.5 V | 0.9723 | 1.132 | 1.269 | at least 0.4 | V | yes |
-| set lag less reset lag, VDD5 at 2.2 V | 0.3441 | 0.5208 | 0.6731 | at least 0.15 | V | yes |
-| set lag less reset lag, VDD5 at 5.5 V | 0.1566 | 0.177 | 0.1931 | at least 0.15 | V | yes |
-| the qualifier under mismatch: DIS peak on the 50 ns ramp | 0.1437 | 0.1624 to 0.1659 | 0.178 | at most 0.5 | V | yes |
-| INV1 against its replica under mismatch: DET to TRIG_OBS delay in the tm run | 1.609 | 2.635 to 6.193 | 6.282 | at most 50 | ns | yes |
+| VDD18 and TM up while VDD5 is absent, then a 100 us VDD5 ramp: TRIG_OBS stays low | 3.39e-08 | 3.684e-08 | 5.717e-08 | at most 0.2 | V | yes |
+| VDD5 0 to 5.5 V in 50 ns through 1 ohm, VDD18 up, TM floating on its pad: DIS peak, the disable never rises | 0.1236 | 0.1386 | 0.1489 | at most 0.5 | V | yes |
+| same ramp: the clamp conducts above 100 mA for at least as long as on the specification's step | 1402 | 1443 | 1499 | at least 300 | ns | yes |
+| 2 kV HBM into the unpowered rail, VDD18 floating: DIS peak | 0.1901 | 0.1948 to 0.2056 | 0.2065 | at most 0.5 | V | yes |
+| 1 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1784 | 0.1801 to 0.1844 | 0.1888 | at most 0.5 | V | yes |
+| 1.5 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1842 | 0.1871 | 0.1922 | at most 0.5 | V | yes |
+| 8 kV HBM into the unpowered rail, VDD18 floating, TM floating on its pad: DIS peak | 0.2222 | 0.2256 to 0.2787 | 0.2819 | at most 0.5 | V | yes |
+| same zap: largest VDD5 after 200 ns, which climbs far above 7 V when the clamp is cut mid-zap | 4.463 | 4.583 to 5.308 | 5.436 | at most 7 | V | yes |
+| 8 kV HBM into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.222 | 0.2254 to 0.2784 | 0.2816 | at most 0.5 | V | yes |
+| same zap: largest VDD5 after 200 ns | 4.463 | 4.583 to 5.308 | 5.435 | at most 7 | V | yes |
+| 1 A TLP into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.1782 | 0.18 to 0.1842 | 0.1885 | at most 0.5 | V | yes |
+| same pulse: VDD5 peak, as the specification's TLP row | 3.588 | 3.689 to 4.217 | 4.326 | at most 7 | V | yes |
+| R_DET times C_DET of the extracted core, from the DETN step of the model bench: long enough for 300 ns of on-time, short enough that a slow power-up lags well below the set point | 0.6206 | 0.7529 | 0.8974 | at least 0.55 and at most 0.95 | us | yes |
+| latch alone, VDD5 at 2.2 V, DETN swept slowly down: lag VDD5 - DETN at which SET rises | 0.8117 | 0.9768 | 1.132 | at most 1.6 | V | yes |
+| as latch_set_lag_2v2 with VDD5 at 5.5 V | 1.128 | 1.308 | 1.462 | at most 1.6 | V | yes |
+| latch alone, VDD5 at 2.2 V, DETN swept back up: lag at which SET falls, so the latch always resets on a stiff supply | 0.4551 | 0.4551 | 0.4676 | at least 0.4 | V | yes |
+| as latch_reset_lag_2v2 with VDD5 at 5.5 V | 0.9724 | 1.131 | 1.269 | at least 0.4 | V | yes |
+| set lag less reset lag, VDD5 at 2.2 V | 0.3441 | 0.5218 | 0.6741 | at least 0.15 | V | yes |
+| set lag less reset lag, VDD5 at 5.5 V | 0.156 | 0.1768 | 0.1929 | at least 0.15 | V | yes |
+| the qualifier under mismatch: DIS peak on the 50 ns ramp | 0.1219 | 0.1375 to 0.1402 | 0.15 | at most 0.5 | V | yes |
+| INV1 against its replica under mismatch: delay from the replica's output REP to TRIG_OBS in the tm run | -0.05739 | 0.159 to 0.4846 | 3.333 | at most 50 | ns | yes |
 | the latch under mismatch: set events on the 10 ohm step | 1 | 1 | 1 | at most 1 |  | yes |
-| the latch under mismatch: release on the 10 ohm step | 1.933 | 2.239 to 2.442 | 2.668 | at most 5 | us | yes |
+| the latch under mismatch: release on the 10 ohm step | 1.59 | 1.731 to 1.859 | 2.022 | at most 5 | us | yes |
 | 1 A TLP line (57 V behind 50 ohm, 10 ns rise, 100 ns flat top) switched onto VDD5 held at 5.5 V through 10 ohm: VDD5 after the first 20 ns of the flat top, the clamp never gives up | 3.935 | 4.022 to 4.486 | 4.575 | at most 7 | V | yes |
-| same line: VDD5 on the edge, up to 20 ns into the flat top | 7.798 | 7.84 to 8.083 | 8.176 | at most 7 | V | no |
-| same line: last instant the clamp current exceeds 1 mA, from the line's end | 1.48 | 1.951 to 2.645 | 2.89 | at most 5 | us | yes |
-| 1 A line with a 1 us flat top onto VDD5 held at 5.5 V, then a second 100 ns line 2 us after the first ends: VDD5 after the first 20 ns of each flat top | 3.935 | 4.022 to 4.486 | 4.575 | at most 7 | V | yes |
-| same lines: VDD5 on either edge, up to 20 ns into each flat top | 7.815 | 7.84 to 8.191 | 8.211 | at most 7 | V | no |
-| same lines: last instant the clamp current exceeds 1 mA, from the second line's end | 1.427 | 2.017 to 2.414 | 2.912 | at most 5 | us | yes |
+| same line: VDD5 on the edge, up to 20 ns into the flat top | 7.898 | 7.995 to 8.004 | 8.004 | at most 7 | V | no |
+| same line: last instant the clamp current exceeds 1 mA, from the line's end | 2.125 | 2.543 to 3.218 | 3.7 | at most 5 | us | yes |
+| TLP line with a 1 us flat top onto VDD5 held at 5.5 V, then a second 100 ns line 2 us after the first ends, at 20 to 114 V open circuit behind 50 ohm (about 0.3 to 2.2 A): VDD5 after the first 20 ns of each flat top | 2.587 | 2.656 to 6.754 | 6.844 | at most 7 | V | yes |
+| same lines at 57 V (1 A): VDD5 on either edge, up to 20 ns into each flat top | 7.898 | 7.995 to 8.004 | 8.004 | at most 7 | V | no |
+| same lines at every amplitude: last instant the clamp current exceeds 1 mA, from the second line's end | 0.6687 | 2.352 to 2.589 | 2.768 | at most 5 | us | yes |
 | 1.0 V step with a 2 ns edge on a 5.5 V rail through 1 ohm: latch decisions, since a false set holds amperes on a stiff supply | 0 | 0 | 0 | at most 0 |  | yes |
-| 5.5 V through 1833 or 550 ohm (3 mA or 10 mA into a short) into 1 nF: last instant the clamp current exceeds 1 mA, from the supply's start | 2.677 | 2.677 to 3.108 | 3.368 | at most 5 | us | yes |
-| same supplies: latch decisions | 1 | 1 | 1 | at most 1 |  | yes |
-| INV1 and its replica on one DETN sweep at 5.5 V: difference of their trip lags, so that TRIG_OBS reports the threshold the latch uses | 0.008929 | 0.01927 to 0.04938 | 0.05638 | at most 0.15 | V | yes |
+| hold timer and driver alone, started by a decision of 0.5 to 5 ns on a rail that rises from 4.5 or 5.5 V to 7 V and collapses to 3 V or 1 V: SD rising to HON falling, which must outlast a 1 us line | 1.491 | 1.794 to 2.635 | 3.103 | at least 1.25 | us | yes |
+| 5.5 V supply held to 3 mA or 10 mA by a 5 V PMOS current mirror, into 1 nF: last instant the clamp current exceeds 1 mA, from the supply's start | 2.888 | 3.142 to 3.177 | 3.342 | at most 5 | us | yes |
+| same current-limited supplies: latch decisions | 1 | 1 | 1 | at most 1 |  | yes |
+| same supply held to 2 mA, below the weakest supply the release row covers | 2.746 | 2.746 | 3.188 | at most 5 | us | yes (stretch, not judged) |
+| INV1 and its replica on one DETN sweep at 5.5 V: difference of their trip lags, so that TRIG_OBS reports the threshold the latch uses | 0.01072 | 0.01971 to 0.04548 | 0.05154 | at most 0.15 | V | yes |
 
 <!-- end of results -->
 
@@ -157,8 +159,9 @@ corner, at the corner's own temperature).
 
 2 kV HBM and the 10 ohm power-up step at tt, extracted core (`make plots`).
 The latch holds the clamp through the zap. On the step the latch resets
-about 1.3 us after the step and the hold timer keeps the clamp on until
-about 2.2 us.
+about 1.3 us after the step, and the clamp is let go by about 1.6 us. The
+hold timer does not act on an unpowered rail, where its capacitor holds no
+charge.
 
 ![TLP I-V](plots/tlp_ladder.png)
 
@@ -218,19 +221,27 @@ by its own 2 pF, also during zaps, and needs VDD18 to act at all.
 **Glitches.** Edges of 500 mV in 2 ns on the powered rail leave the clamp off
 at every corner, also under mismatch, and so do edges of 1.0 V (no latch
 decision in 30 samples at every corner). A false set on a stiff supply holds
-the clamp on for the whole hold (1.4 us or more) and draws amperes, so the
-least glitch that sets is kept above 1.0 V. The 1.5 V
-step and train are printed by `make printed` (glitch15).
+the clamp on for the whole hold (1.5 us or more) and draws amperes, so the
+least glitch that sets is kept above 1.0 V. The 1.5 V step and train are
+printed by `make printed` (glitch15): at ff_hot the step and three pulses of
+the train set the latch, and the clamp draws 667 mA on average over the
+train (schematic run).
 
 **Zap on a powered rail.** A 1 A line onto VDD5 held at 5.5 V through
-10 ohm is clamped at 4.40 to 4.58 V after the first 20 ns of the flat top,
-for 100 ns and 1 us lines, and the clamp releases within 2.9 us of the line's
-end. The rail then sits near 2 V behind the supply's 10 ohm until the hold
-ends. The edge reaches 7.84 to 8.18 V in the first nanoseconds (Known
-limits).
+10 ohm is clamped at 4.40 to 4.58 V after the first 20 ns of the flat top.
+Lines of 20 to 114 V behind 50 ohm (0.3 to 2.2 A) with a 1 us flat top are
+clamped at 6.84 V or less, the worst at 114 V and 105 C, and a second line
+2 us after the first still fires the clamp. The clamp releases within 3.7 us
+of the line's end. The rail then sits near 2 V behind the supply's 10 ohm
+until the hold ends (Known limits). The edge reaches 7.7 to 8.0 V in the
+first nanoseconds (Known limits). Figures from the sign-off run on the
+extracted core.
 
-**Current-limited supply.** A supply limited to 3 or 10 mA into 1 nF fires
-the clamp once and is released within 3.4 us.
+**Current-limited supply.** A supply whose current limit holds (2, 3 or
+10 mA into 1 nF, benched with a PMOS current mirror) fires the clamp once
+and is released within 3.4 us (sign-off run, extracted core). The hold timer does not
+start there, since its capacitor is charged only to the rail at the decision
+less a threshold.
 
 ## Known limits
 
@@ -245,8 +256,14 @@ sign-off run.
   (tt), 2.58 A (ss_cold, -40 C), 2.19 A (ff_hot) and 2.09 A (ss at 105 C).
   The model puts 7.0 V at an HBM level of 3.9 kV (tt), 4.2 kV (ss_cold) and
   3.6 kV (ff_hot), at each corner's own temperature.
+- **Rail after a powered zap.** The hold keeps the clamp on for about 2 us
+  after the decision, so behind a 10 ohm supply VDD5 stays below 4.5 V for
+  up to 2.3 us (ff_hot), 2.8 us (tt) and 3.3 us (ss_cold) after the line,
+  at 1.85 V or more. The chip's 5 V logic browns out for that time after a
+  system-level zap (schematic runs, low_us and least_v of powered_zap and
+  powered_zap_long).
 - **Zap on a powered rail, edge.** A 1 A line onto VDD5 held at 5.5 V peaks
-  at 7.84 V (ff_hot) to 8.18 V (ss_cold, -40 C) on its edge, before the
+  at 7.98 V (ff_hot) to 8.00 V (tt) on its edge, before the
   clamp conducts, against a target of 7.0 V. The latch may not commit below
   1.0 V of lag (the glitch immunity above), and the drive takes at least the
   trigger delay, so 7.2 V is the least edge for this architecture
