@@ -335,9 +335,13 @@ marked.
        zap in the bypass window).
      - Row hold (block bench, decisions of 0.5 to 5 ns, rail collapsing from
        7 V to 3 V and to 1 V, every corner and both temperature ends); rows
-       powered_zap_long_late and _release over 20 to 114 V of line; planted
-       fault timer_started_by_sd (the previous timer), caught by the hold
-       row. Figures in the README.
+       powered_zap_long_late and _release over 20 to 114 V of line (late
+       peak at most 6.84 V, release at most 2.77 us, extracted core); hold
+       at least 1.49 us (ff_hot, schematic leaf cells). Planted fault
+       timer_started_by_sd (the previous timer), caught by
+       powered_zap_long_late (11.2 V at 40 V, ff and -40 C): the hold
+       bench's full-swing decisions charge that timer's CT within 0.5 ns,
+       so the hold row does not catch it.
    * - V2
      - The core was 445.2 x 63.5 um (28270 um2): one row, a metal3 channel,
        MIM plates beside the resistors.
@@ -345,8 +349,10 @@ marked.
      - Two rows with the upper one flipped, metal4 tracks between them,
        resistors folded into shorter segments, MIM plates over resistors
        and devices.
-     - trigger_core.area_um2 of ``signoff run signoff/trigger_core.toml``
-       (README, with each cell's area).
+     - trigger_core.area_um2 of ``signoff run signoff/trigger_core.toml``,
+       11983 um2 under a goal of 12000 um2 (129.8 x 92.3 um; README, with
+       each cell's area). trigger_delay worst 0.888 ns at ss_cold and
+       105 C.
    * - V3
      - After a powered zap the hold crowbars VDD5 near 2 V for 1 to 2 us,
        and no document stated it.
