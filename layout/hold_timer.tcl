@@ -100,20 +100,16 @@ proc vdd_rise {x bottom} {
     rect m1 [expr {$x - 0.2}] [expr {$bottom + 0.06}] [expr {$x + 0.2}] [expr {$height - $rail}]
 }
 
-# PMOS gate contact stretched sideways to a via1 at x
-proc gate_cut_below {gate_x x bottom} {
-    set y [expr {$bottom - 0.32}]
+# gate contact bar centred on y, stretched sideways to a via1 at x
+proc gate_bar {gate_x x y} {
     rect m1 [expr {min($gate_x, $x) - 0.23}] [expr {$y - 0.115}] [expr {max($gate_x, $x) + 0.23}] [expr {$y + 0.115}]
     via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     return $y
 }
 
-# NMOS gate contact stretched sideways to a via1 at x
+# NMOS gate contact above the device
 proc gate_cut {gate_x x top} {
-    set y [expr {$top + 0.275}]
-    rect m1 [expr {min($gate_x, $x) - 0.23}] [expr {$top + 0.16}] [expr {max($gate_x, $x) + 0.23}] [expr {$top + 0.39}]
-    via via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    return $y
+    gate_bar $gate_x $x [expr {$top + 0.275}]
 }
 
 # m2 from a via1 column up through the VDD5 rail
@@ -378,7 +374,7 @@ column [strip $column_x -1] $bottom $top
 stack [strip $column_x -1] $y via2
 hwire m3 $honb_x [strip $column_x -1] $y
 column [strip $column_x 1] $bottom $top
-set y [gate_cut_below $column_x [expr {$column_x + 1.1}] $bottom]
+set y [gate_bar $column_x [expr {$column_x + 1.1}] [expr {$bottom - 0.32}]]
 hwire m2 [expr {$column_x + 1.1}] $hon_x $y
 set y [expr {$top + 0.65}]
 stack [strip $column_x -1] $y via1
@@ -396,7 +392,7 @@ vwire m3 [strip $column_x -1] $y [expr {$height - $rail + 0.5}]
 stack [strip $column_x -1] [expr {$height - $rail + 0.5}] via2
 column [strip $column_x 1] $bottom $top
 vwire m2 [strip $column_x 1] [expr {$mbp_top - 0.5}] $y 0.18
-set y [gate_cut_below $column_x $sd_column_x $bottom]
+set y [gate_bar $column_x $sd_column_x [expr {$bottom - 0.32}]]
 stack $sd_column_x $y {via2 via3}
 vwire m4 $sd_column_x $y $sd_across_y
 
