@@ -198,6 +198,7 @@ The project adds rows of its own for cases found in review:
 | weak_supply_release (3 and 10 mA into 1 nF, PMOS current mirror) | at most 5.0 us | 3.18 | 3.34 | 3.03 |
 | weak_supply_sets | at most 1 | 1 | 1 | 1 |
 | weak_supply_release_2ma (stretch, not judged) | at most 5.0 us | 2.75 | 3.19 | 2.96 |
+| weak_supply_release_20ma (stretch, not judged) | at most 5.0 us | 20 (never) | 20 (never) | 2.69 |
 | hold (timer and driver, decisions of 0.5 to 5 ns) | at least 1.25 us | 1.79 | 2.08 | 1.49 |
 
 Two budgets of the plan are missed while their rows hold. Leakage at ff_hot
@@ -248,6 +249,18 @@ decision (0.41, 0.51 and 0.31 us at 3 mA), the hold (0, since CT is charged
 only to the rail at the decision less a threshold, so the timer does not
 start), the time the latch stays set (2.40, 2.46 and 2.21 us) and the gate's
 fall (0.05, 0.05 and 0.08 us), at tt, ss_cold and ff_hot.
+
+Beside the rows, a supply limited to 5 mA releases within 3.4 us with one
+set at every corner, and one limited to 1.5 mA within 3.0 us at tt and
+ff_hot (at ss_cold the latch decides twice but the clamp current stays
+under 1 mA), but one limited to 20 mA into 1 nF is never
+released at tt and ss_cold (signoff sim, extracted core): its 20 V/us climb
+after the release is faster than the bypass follows with RBY, so the latch
+sets again. The bypass was limited to about 12 V/us so that a second zap in
+its window still fires (note on the second zap in the bypass window); a
+current-limited supply must stay at or below 10 mA per nF of decoupling,
+which the datasheet states. The stretch row weak_supply_release_20ma
+prints it.
 
 The edge rows stand in signoff/pending. The latch may not commit before the
 rail is 1.0 V above its supply, since a 1.0 V glitch must not set it, and

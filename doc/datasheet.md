@@ -241,7 +241,9 @@ extracted core.
 10 mA into 1 nF, benched with a PMOS current mirror) fires the clamp once
 and is released within 3.4 us (sign-off run, extracted core). The hold timer does not
 start there, since its capacitor is charged only to the rail at the decision
-less a threshold.
+less a threshold. A supply limited to 20 mA into 1 nF (20 V/us) is not released at
+tt and ss_cold, since its climb outruns the detector bypass: keep the
+current limit at or below 10 mA per nF of rail decoupling.
 
 ## Known limits
 
