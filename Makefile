@@ -32,16 +32,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 all: netlists layout
 
-netlists: $(NETLISTS) $(BUILD)/clamp_channel.inc $(BUILD)/spice/trigger_core.spice $(BUILD)/spice/trigger_core_wired.spice
-
-# The benches save the channel, substrate, GIDL and drain junction currents
-# of every array device.
-$(BUILD)/clamp_channel.inc: spice/clamp_array.spice
-	@mkdir -p $(@D)
-	for part in id isub igidl ibd; do \
-	  sed -n "s/^xu\([0-9]*\) .*clamp_unit$$/.save @m.xdut.xarray.xu\1.xm1.msky130_fd_pr__nfet_g5v0d10v5[$$part]/p" $<; \
-	done >$@
-	test $$(wc -l <$@) -eq 104
+netlists: $(NETLISTS) $(BUILD)/spice/trigger_core.spice $(BUILD)/spice/trigger_core_wired.spice \
+	$(BUILD)/spice/clamp_array.spice $(BUILD)/spice/clamp_array_wired.spice
 
 # xschem exits 1 at random when HOME has no .xschem, and when many start at once
 $(BUILD)/xschem/%.spice: xschem/%.sch
@@ -62,14 +54,43 @@ $(BUILD)/spice/trigger_core_wired.spice: spice/trigger_core.spice spice/trigger_
 	@mkdir -p $(@D)
 	cat $(NETLISTS) spice/trigger_core.spice spice/trigger_core_wires.spice >$@
 
+# ARRAY NETLISTS
+# The LVS view puts every unit on the ports and leaves out the estimated
+# feeds, buses and gate line, with the include that brings them in; the
+# wired view keeps them.
+$(BUILD)/spice/clamp_array.spice: spice/clamp_array.spice $(BUILD)/xschem/clamp_unit.spice
+	@mkdir -p $(@D)
+	cat $(BUILD)/xschem/clamp_unit.spice >$@
+	sed -e '/^xwires /,/ clamp_array_wires$$/d' \
+	  -e 's/^\(xu[0-9]*\) d[0-9]* g[0-9]* s[0-9]* clamp_unit$$/\1 VDD5 GATE VSS clamp_unit/' $< >>$@
+	test $$(grep -c '^xu[0-9]* VDD5 GATE VSS clamp_unit$$' $@) -eq 26
+	! grep -q 'clamp_array_wires\|^+ [dgs][0-9]' $@
+
+$(BUILD)/spice/clamp_array_wired.spice: spice/clamp_array.spice spice/clamp_array_wires.spice $(BUILD)/xschem/clamp_unit.spice
+	@mkdir -p $(@D)
+	cat $(BUILD)/xschem/clamp_unit.spice >$@
+	cat $< spice/clamp_array_wires.spice >>$@
+
 # LAYOUT
 # Magic can end a failed batch script with status 0, so each rule checks
 # that its GDS was written.
-layout: $(BUILD)/layout/trigger_core.gds
+layout: $(BUILD)/layout/trigger_core.gds $(BUILD)/layout/clamp_array.gds $(BUILD)/clamp_channel.inc
+
+# ARRAY CURRENTS
+# Magic numbers the array's devices on each extraction, so the benches' saves
+# and the script that sums them after each run are written from the
+# extracted array.
+$(BUILD)/extracted/clamp_array.spice: $(BUILD)/layout/clamp_array.gds $(BUILD)/spice/clamp_array.spice signoff/clamp_array.toml
+	rm -f $@
+	signoff extract signoff/clamp_array.toml clamp_array
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+$(BUILD)/clamp_channel.inc $(BUILD)/array_sums.sp &: $(BUILD)/extracted/clamp_array.spice benches/array_probes.py
+	python3 benches/array_probes.py $< $(BUILD)/clamp_channel.inc $(BUILD)/array_sums.sp
 
 $(BUILD)/layout/trigger_latch.gds $(BUILD)/layout/observe.gds: layout/inv1.tcl
 # the scripts that source the drawing helpers
-$(patsubst %,$(BUILD)/layout/%.gds,rc_detector hold_timer clamp_driver tm_input trigger_core): \
+$(patsubst %,$(BUILD)/layout/%.gds,rc_detector hold_timer clamp_driver tm_input trigger_core clamp_array): \
 		layout/draw.tcl
 
 $(BUILD)/layout/%.gds: layout/%.tcl

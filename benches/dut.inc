@@ -2,7 +2,9 @@
 * a 1.8 V logic input and 50 fF of wire.
 
 .include $ROOT/spice/vdd5_clamp.spice
-.include $ROOT/spice/clamp_array.spice
+
+* every current of every drawn array device, summed after the run by
+* build/array_sums.sp
 .include $ROOT/build/clamp_channel.inc
 
 xdut VDD5 0 VDD18 TM TRIG_OBS vdd5_clamp

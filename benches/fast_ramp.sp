@@ -10,6 +10,7 @@ rvdd5 supply VDD5 1
 set num_threads=1
 set filetype=ascii
 tran 1n 4u
+source $ROOT/build/array_sums.sp
 write fast_ramp.raw
 .endc
 

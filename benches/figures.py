@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 
 import numpy as np
@@ -134,36 +133,20 @@ def vector(data, name):
         raise MeasureError(f"{where}vector {name} is missing")
 
 
-# ngspice writes a saved device current as i(@m...[PART])
-UNIT_CURRENT = re.compile(r"^i\(@m\.xdut\.xarray\.xu(\d+)\.xm1\.msky130_fd_pr__nfet_g5v0d10v5\[(\w+)\]\)$")
-UNITS = 26
-
-
-def unit_sum(data, part):
-    """Sum over the array's own devices of one BSIM4 current (id, isub, igidl or ibd)."""
-    found = {}
-    for name in data:
-        match = UNIT_CURRENT.match(name)
-        if match and match.group(2) == part:
-            found[int(match.group(1))] = name
-    units = sorted(found)
-    if units != list(range(1, UNITS + 1)):
-        raise MeasureError(f"expected the {part} currents of units 1 to {UNITS}, found {units}")
-    return sum(data[name] for name in found.values())
-
-
+# The decks source build/array_sums.sp after the transient, which adds the
+# currents of the array's devices into these two vectors.
 def channel_current(data):
-    """Sum of the drain currents of the array's own devices."""
-    return unit_sum(data, "id")
+    """Sum of the channel currents of the array's own devices."""
+    return vector(data, "array_channel")
 
 
 def clamp_current(data):
     """All that the array takes from VDD5 under forward drain bias, displacement excluded.
 
     BSIM4 keeps the impact-ionisation current (isub) and GIDL out of id, and
-    the drain junction current ibd flows from the body into the drain.
+    the drain junction current flows from the body into the drain.
     """
-    return unit_sum(data, "id") + unit_sum(data, "isub") + unit_sum(data, "igidl") - unit_sum(data, "ibd")
+    return vector(data, "array_current")
 
 
 # SIGNALS
@@ -429,6 +412,18 @@ def trigger_delay(data):
     return {"trigger_delay_ns": (gate[0] - rail[0]) * 1e9}
 
 
+# CLAMP ARRAY
+
+def array_iv(data):
+    """VDD5 where the pin current first passes 1 A on the slow ramp."""
+    time = vector(data, "time")
+    current = -vector(data, "i(vline)")
+    passes = crossings(time, current, 1.0, "rise")
+    if passes.size == 0:
+        raise MeasureError("the pin current never passes 1 A")
+    return {"vdd5_at_1a_v": float(np.interp(passes[0], time, vector(data, "v(vdd5)")))}
+
+
 # POWERED RAIL
 
 def line_pulses(data):
@@ -641,6 +636,7 @@ BENCHES = {
     "hbm8k_vdd18": late_zap,
     "fast_ramp": fast_ramp,
     "core_delay": trigger_delay,
+    "array_iv": array_iv,
     "step": step,
     "step_decoupled": step,
     "step_limited": step,

@@ -12,6 +12,7 @@ rvdd5 supply VDD5 1
 set num_threads=1
 set filetype=ascii
 tran 10n 31u
+source $ROOT/build/array_sums.sp
 write glitch.raw
 .endc
 

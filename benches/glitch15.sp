@@ -15,6 +15,7 @@ rvdd5 supply VDD5 1
 set num_threads=1
 set filetype=ascii
 tran 10n 36u 14u
+source $ROOT/build/array_sums.sp
 write glitch15.raw
 .endc
 

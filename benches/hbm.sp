@@ -10,6 +10,7 @@
 set num_threads=1
 set filetype=ascii
 tran 50p 1u
+source $ROOT/build/array_sums.sp
 write hbm.raw
 .endc
 

@@ -9,6 +9,7 @@
 set num_threads=1
 set filetype=ascii
 tran 50p 1.5u
+source $ROOT/build/array_sums.sp
 write hbm8k_vdd18.raw
 .endc
 

@@ -6,7 +6,6 @@ Hold timer and driver started by a short decision on a collapsing rail
 * supply, 1 V on a current-limited one. The array is the driver's load.
 .include $ROOT/build/xschem/hold_timer.spice
 .include $ROOT/build/xschem/clamp_driver.spice
-.include $ROOT/spice/clamp_array.spice
 
 .param pulse_ns=1 floor_v=3 idle_v=5.5
 .param start=6u

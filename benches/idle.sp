@@ -11,6 +11,7 @@ rvdd5 supply VDD5 1
 set num_threads=1
 set filetype=ascii
 tran 50n 100u
+source $ROOT/build/array_sums.sp
 write idle.raw
 .endc
 

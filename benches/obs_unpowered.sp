@@ -15,6 +15,7 @@ rvdd5 supply VDD5 1
 set num_threads=1
 set filetype=ascii
 tran 50n 120u
+source $ROOT/build/array_sums.sp
 write obs_unpowered.raw
 .endc
 

@@ -20,6 +20,7 @@ vrelay relay 0 pwl(0 0 24.9995u 0 25.0005u 1 25.1195u 1 25.1205u 0)
 set num_threads=1
 set filetype=ascii
 tran 2n 32u 20u
+source $ROOT/build/array_sums.sp
 write powered_zap.raw
 .endc
 

@@ -22,6 +22,7 @@ vrelay relay 0 pwl(0 0 24.9995u 0 25.0005u 1 26.0195u 1 26.0205u 0 28.0195u 0 28
 set num_threads=1
 set filetype=ascii
 tran 2n 34u 20u
+source $ROOT/build/array_sums.sp
 write powered_zap_long.raw
 .endc
 

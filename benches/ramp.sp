@@ -10,6 +10,7 @@ rvdd5 supply VDD5 1
 set num_threads=1
 set filetype=ascii
 tran 10n 25u
+source $ROOT/build/array_sums.sp
 write ramp.raw
 .endc
 

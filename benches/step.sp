@@ -10,6 +10,7 @@ rvdd5 supply VDD5 10
 set num_threads=1
 set filetype=ascii
 tran 2n 12u
+source $ROOT/build/array_sums.sp
 write step.raw
 .endc
 

@@ -11,6 +11,7 @@ cdecouple VDD5 0 33n
 set num_threads=1
 set filetype=ascii
 tran 2n 12u
+source $ROOT/build/array_sums.sp
 write step_decoupled.raw
 .endc
 

@@ -11,6 +11,7 @@ cdecouple VDD5 0 47n
 set num_threads=1
 set filetype=ascii
 tran 5n 20u
+source $ROOT/build/array_sums.sp
 write step_limited.raw
 .endc
 

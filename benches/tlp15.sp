@@ -12,6 +12,7 @@ rtlp tlp VDD5 50
 set num_threads=1
 set filetype=ascii
 tran 50p 200n
+source $ROOT/build/array_sums.sp
 write tlp15.raw
 .endc
 

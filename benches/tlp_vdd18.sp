@@ -11,6 +11,7 @@ rtlp tlp VDD5 50
 set num_threads=1
 set filetype=ascii
 tran 50p 200n
+source $ROOT/build/array_sums.sp
 write tlp_vdd18.raw
 .endc
 

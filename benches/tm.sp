@@ -20,6 +20,7 @@ rvdd5 supply VDD5 1
 set num_threads=1
 set filetype=ascii
 tran 5n 41u
+source $ROOT/build/array_sums.sp
 write tm.raw
 .endc
 

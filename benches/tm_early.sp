@@ -17,6 +17,7 @@ rvdd5 supply VDD5 1
 set num_threads=1
 set filetype=ascii
 tran 5n 8u
+source $ROOT/build/array_sums.sp
 write tm_early.raw
 .endc
 

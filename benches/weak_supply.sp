@@ -22,6 +22,7 @@ cdecouple VDD5 0 1n
 set num_threads=1
 set filetype=ascii
 tran 5n 20u
+source $ROOT/build/array_sums.sp
 write weak_supply.raw
 .endc
 

@@ -13,9 +13,6 @@ sys.path.insert(0, os.path.join(ROOT, "sweeps"))
 import false_trigger_runs as runs  # noqa: E402
 from figures import MeasureError  # noqa: E402
 
-UNIT = "i(@m.xdut.xarray.xu{}.xm1.msky130_fd_pr__nfet_g5v0d10v5[id])"
-
-
 def ramp_run(set_node, channel=None, end=10e-6):
     """VDD5 rising at 0.5 V/us, SET given as a function of VDD5."""
     time = np.linspace(0.0, end, 10001)
@@ -23,7 +20,7 @@ def ramp_run(set_node, channel=None, end=10e-6):
     if channel is None:
         channel = np.zeros_like(time)
     data = {"time": time, "v(vdd5)": vdd5, "v(xdut.xcore.set)": set_node(time, vdd5)}
-    data.update({UNIT.format(unit): channel / 26 for unit in range(1, 27)})
+    data["array_channel"] = channel
     return data
 
 

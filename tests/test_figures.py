@@ -70,10 +70,10 @@ def test_missing_vector_fails():
         figures.esd_peak({"time": np.arange(3.0)})
 
 
-def test_channel_needs_every_unit():
+def test_channel_needs_the_array_sum():
     data = units(np.ones(3))
     assert figures.channel_current(data) == pytest.approx(np.ones(3))
-    del data["i(@m.xdut.xarray.xu7.xm1.msky130_fd_pr__nfet_g5v0d10v5[id])"]
+    del data["array_channel"]
     with pytest.raises(MeasureError):
         figures.channel_current(data)
 
@@ -336,17 +336,15 @@ def test_trigger_delay_fails_when_the_gate_stays_low():
 
 # WHOLE CLAMP CURRENT
 
-def test_clamp_current_adds_substrate_and_takes_off_the_junction():
+def test_clamp_current_adds_the_substrate():
     data = units(np.full(3, 0.26), substrate=np.full(3, 0.52))
-    for unit in range(1, 27):
-        data[f"i(@m.xdut.xarray.xu{unit}.xm1.msky130_fd_pr__nfet_g5v0d10v5[ibd])"] = np.full(3, 0.001)
-    assert figures.clamp_current(data) == pytest.approx(np.full(3, 0.26 + 0.52 - 0.026))
+    assert figures.clamp_current(data) == pytest.approx(np.full(3, 0.78))
     assert figures.channel_current(data) == pytest.approx(np.full(3, 0.26))
 
 
-def test_clamp_current_needs_every_part():
+def test_clamp_current_needs_the_array_sum():
     data = units(np.ones(3))
-    del data["i(@m.xdut.xarray.xu3.xm1.msky130_fd_pr__nfet_g5v0d10v5[isub])"]
+    del data["array_current"]
     with pytest.raises(MeasureError):
         figures.clamp_current(data)
 
