@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
-LEAVES := rc_detector trigger_latch hold_timer clamp_driver observe tm_input clamp_unit
+LEAVES := rc_detector trigger_latch hold_timer clamp_driver observe tm_input tm_pad clamp_unit
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -33,7 +33,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 all: netlists layout
 
 netlists: $(NETLISTS) $(BUILD)/spice/trigger_core.spice $(BUILD)/spice/trigger_core_wired.spice \
-	$(BUILD)/spice/clamp_array.spice $(BUILD)/spice/clamp_array_wired.spice
+	$(BUILD)/spice/clamp_array.spice $(BUILD)/spice/clamp_array_wired.spice $(BUILD)/spice/tm_clamp.spice \
+	$(BUILD)/spice/vdd5_clamp_macro.spice
 
 # xschem exits 1 at random when HOME has no .xschem, and when many start at once
 $(BUILD)/xschem/%.spice: xschem/%.sch
@@ -71,26 +72,48 @@ $(BUILD)/spice/clamp_array_wired.spice: spice/clamp_array.spice spice/clamp_arra
 	cat $(BUILD)/xschem/clamp_unit.spice >$@
 	cat $< spice/clamp_array_wires.spice >>$@
 
+$(BUILD)/spice/tm_clamp.spice: spice/tm_clamp.spice $(BUILD)/xschem/clamp_unit.spice
+	@mkdir -p $(@D)
+	cat $(BUILD)/xschem/clamp_unit.spice $< >$@
+
+# MACRO NETLIST
+# every level of the IP without wire loads or the arrays' lumped buses, for
+# the macro's LVS
+MACRO_LEVELS := spice/trigger_core.spice spice/tm_clamp.spice spice/tm_protect.spice spice/vdd5_clamp.spice
+
+$(BUILD)/spice/vdd5_clamp_macro.spice: $(NETLISTS) $(MACRO_LEVELS) $(BUILD)/spice/clamp_array.spice
+	@mkdir -p $(@D)
+	cat $(NETLISTS) >$@
+	sed '/^xwires /d' spice/trigger_core.spice >>$@
+	sed -n '/^\.subckt clamp_array /,/^\.ends clamp_array/p' $(BUILD)/spice/clamp_array.spice >>$@
+	cat spice/tm_clamp.spice >>$@
+	sed -e '/^xbus /d' -e 's/^xclamp tm_array vss_array /xclamp TM VSS /' \
+	  -e 's/^xarray vdd5_array vss_array /xarray VDD5 VSS /' spice/tm_protect.spice spice/vdd5_clamp.spice >>$@
+	! grep -q 'vdd5_array\|vss_array\|tm_array' $@
+
 # LAYOUT
 # Magic can end a failed batch script with status 0, so each rule checks
 # that its GDS was written.
-layout: $(BUILD)/layout/trigger_core.gds $(BUILD)/layout/clamp_array.gds $(BUILD)/clamp_channel.inc
+layout: $(BUILD)/layout/vdd5_clamp.gds $(BUILD)/clamp_channel.inc
 
 # ARRAY CURRENTS
-# Magic numbers the array's devices on each extraction, so the benches' saves
+# Magic numbers the arrays' devices on each extraction, so the benches' saves
 # and the script that sums them after each run are written from the
-# extracted array.
-$(BUILD)/extracted/clamp_array.spice: $(BUILD)/layout/clamp_array.gds $(BUILD)/spice/clamp_array.spice signoff/clamp_array.toml
+# extracted arrays, as the IP's configuration extracts them.
+ARRAYS := clamp_array tm_clamp
+
+$(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/spice/%.spice signoff/vdd5_clamp.toml
 	rm -f $@
-	signoff extract signoff/clamp_array.toml clamp_array
+	signoff extract signoff/vdd5_clamp.toml $*
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
-$(BUILD)/clamp_channel.inc $(BUILD)/array_sums.sp &: $(BUILD)/extracted/clamp_array.spice benches/array_probes.py
-	python3 benches/array_probes.py $< $(BUILD)/clamp_channel.inc $(BUILD)/array_sums.sp
+$(BUILD)/clamp_channel.inc $(BUILD)/array_sums.sp &: $(ARRAYS:%=$(BUILD)/extracted/%.spice) benches/array_probes.py
+	python3 benches/array_probes.py $(BUILD)/clamp_channel.inc $(BUILD)/array_sums.sp $(ARRAYS:%=$(BUILD)/extracted/%.spice)
 
 $(BUILD)/layout/trigger_latch.gds $(BUILD)/layout/observe.gds: layout/inv1.tcl
+$(BUILD)/layout/tm_clamp.gds: layout/clamp_array.tcl
 # the scripts that source the drawing helpers
-$(patsubst %,$(BUILD)/layout/%.gds,rc_detector hold_timer clamp_driver tm_input trigger_core clamp_array): \
+$(patsubst %,$(BUILD)/layout/%.gds,rc_detector hold_timer clamp_driver tm_input trigger_core clamp_array tm_clamp tm_pad vdd5_clamp): \
 		layout/draw.tcl
 
 $(BUILD)/layout/%.gds: layout/%.tcl
@@ -100,6 +123,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "Magic wrote no GDS for $*, see $(@D)/$*.log"; exit 1; }
 
 $(BUILD)/layout/trigger_core.gds: $(SUBCELLS:%=$(BUILD)/layout/%.gds)
+
+# The macro script also writes the LEF.
+$(BUILD)/layout/vdd5_clamp.gds: $(patsubst %,$(BUILD)/layout/%.gds,trigger_core clamp_array tm_clamp tm_pad)
+$(BUILD)/layout/vdd5_clamp.lef: $(BUILD)/layout/vdd5_clamp.gds
 
 setup: $(VENV)/requirements.txt
 

@@ -2,6 +2,8 @@
 * a 1.8 V logic input and 50 fF of wire.
 
 .include $ROOT/spice/vdd5_clamp.spice
+.include $ROOT/spice/tm_protect.spice
+.include $ROOT/spice/array_buses.spice
 
 * every current of every drawn array device, summed after the run by
 * build/array_sums.sp

@@ -134,18 +134,19 @@ def vector(data, name):
 
 
 # The decks source build/array_sums.sp after the transient, which adds the
-# currents of the array's devices into these two vectors.
+# currents of the arrays' devices into these vectors.
 def channel_current(data):
     """Sum of the channel currents of the array's own devices."""
     return vector(data, "array_channel")
 
 
-def clamp_current(data):
-    """All that the array takes from VDD5 under forward drain bias, displacement excluded.
+def tm_channel_current(data):
+    """Sum of the channel currents of the TM pad's primary clamp."""
+    return vector(data, "tm_channel")
 
-    BSIM4 keeps the impact-ionisation current (isub) and GIDL out of id, and
-    the drain junction current flows from the body into the drain.
-    """
+
+def clamp_current(data):
+    """Channel and impact-ionisation substrate current of the array, which BSIM4 keeps out of id."""
     return vector(data, "array_current")
 
 
@@ -284,16 +285,26 @@ def late_zap(data):
     }
 
 
-def tlp(data):
+def flat_top_current(data):
+    """Current from the TLP source over the last tenth of its flat top."""
     time = vector(data, "time")
     source = vector(data, "v(tlp)")
     flat = np.nonzero(source >= 0.99 * np.max(source))[0]
     end = time[flat[-1]]
     length = end - time[flat[0]]
     current = -vector(data, "i(vtlp)")
+    return window_mean(time, current, end - 0.1 * length, end)
+
+
+def tlp(data):
     figures = esd_peak(data)
-    figures["clamp_current_a"] = window_mean(time, current, end - 0.1 * length, end)
+    figures["clamp_current_a"] = flat_top_current(data)
     return figures
+
+
+def macro_tlp(data):
+    """The TLP peak and the pin current at the end of the flat top, from the pins alone."""
+    return {"vdd5_peak_v": peak(data, "v(vdd5)"), "pin_current_a": flat_top_current(data)}
 
 
 def step(data):
@@ -386,6 +397,64 @@ def test_mode(data):
 
 def test_mode_early(data):
     return {"clamp_peak_a": float(np.max(channel_current(data)))}
+
+
+# TM PAD
+
+def tm_zap(data):
+    """TM against VSS, and the largest voltage across a gate oxide on TM's side.
+
+    The oxides are those of MS1 (gate and drain on TMI, source ts), MPAD
+    (gate on VDD5, drain on TMI), the secondary and the primary units (gate
+    GTM, drains on TMI and TM), each against its drain, source and body,
+    which are VSS where not named.
+    """
+    vss = vector(data, "v(vss)")
+    tm = vector(data, "v(tm)")
+    tmi = vector(data, "v(xdut.tmi)")
+    vdd5 = vector(data, "v(vdd5)")
+    gtm = vector(data, "v(xdut.xtm.gtm)")
+    ts = probe(data, ["v(xdut.xcore.xtest_ts)", "v(xdut.xcore.xtest.ts)"])
+    mpad = {"drain": vdd5 - tmi, "source": vdd5 - vss}
+    oxides = [tmi - ts, tmi - vss, gtm - tmi, gtm - vss, gtm - tm] + list(mpad.values())
+    return {
+        "tm_peak_v": float(np.max(tm - vss)),
+        "tm_min_v": float(np.min(tm - vss)),
+        "gate_peak_v": float(max(np.max(np.abs(oxide)) for oxide in oxides)),
+        "mpad_gate_drain_v": float(np.max(np.abs(mpad["drain"]))),
+    }
+
+
+# The tester's TM is settled 200 ns before VDD5 starts to rise, and the
+# last microsecond of the run has TM and VDD5 at their final levels.
+TM_SETTLED = 200e-9
+TM_FINAL = 1e-6
+
+
+def tm_edge(data):
+    """Channel currents of both clamps, and TM's input current with and without the pull-down.
+
+    MPAD's gate is VDD5, so its share is the input current at the end of the
+    run less that in the window before VDD5 rises, both at the tester's level.
+    """
+    time = vector(data, "time")
+    tm = vector(data, "v(tm)")
+    supply = -vector(data, "i(vtm)")
+    ramp = first_reach(time, vector(data, "v(vdd5)"), 0.1)
+    before = (ramp - TM_SETTLED, ramp)
+    end = (time[-1] - TM_FINAL, time[-1])
+    if before[0] <= time[0] or window_mean(time, tm, *before) < 0.99 * window_mean(time, tm, *end):
+        raise MeasureError("TM is not at the tester's level before VDD5 rises")
+    primary = tm_channel_current(data)
+    input_current = window_mean(time, supply, *end)
+    return {
+        "clamp_peak_ua": float(np.max(channel_current(data))) * 1e6,
+        "tm_clamp_peak_ua": float(np.max(primary)) * 1e6,
+        "tm_clamp_leak_ua": window_mean(time, primary, *end) * 1e6,
+        "tm_level_v": window_mean(time, tm, *end),
+        "tm_input_ua": input_current * 1e6,
+        "tm_pulldown_ua": (input_current - window_mean(time, supply, *before)) * 1e6,
+    }
 
 
 def idle(data):
@@ -630,6 +699,7 @@ def latch(data, supplies=LATCH_SUPPLIES):
 BENCHES = {
     "hbm": esd_peak,
     "tlp": tlp,
+    "macro_tlp": macro_tlp,
     "tlp15": tlp,
     "tlp_vdd18": tlp,
     "hbm8k": late_zap,
@@ -652,6 +722,8 @@ BENCHES = {
     "replica": replica,
     "tm": test_mode,
     "tm_early": test_mode_early,
+    "tm_zap": tm_zap,
+    "tm_edge": tm_edge,
     "idle": idle,
     "obs_unpowered": observe_unpowered,
     "latch": latch,

@@ -267,11 +267,14 @@ signoff/vdd5_clamp.toml`` on the repaired, extracted core unless marked.
      - The benches' clamp current was the channel alone, while in a powered
        zap at ff and -40 C the substrate carried 0.58 of 0.79 A.
      - moderate
-     - clamp_current sums id, isub and igidl less the drain junction's ibd
-       of every array device; step, glitch, fast_ramp and the new benches use
-       it, ramp and tm keep the channel.
-     - ``test_clamp_current_adds_substrate_and_takes_off_the_junction`` and
-       ``test_clamp_current_needs_every_part``.
+     - clamp_current sums id and isub of every array device, now through
+       sums that the decks build after each run from the drawn array's
+       extracted fingers (GIDL and junction leakage, under 1 uA for the
+       whole IP, are left out); step, glitch, fast_ramp and the new benches
+       use it, ramp and tm keep the channel.
+     - ``test_clamp_current_adds_the_substrate`` and
+       ``test_sums_match_the_supply_current`` (ngspice, with a third of the
+       fingers named the other way round).
    * - T7
      - ``make setup`` failed on a fresh Debian machine; bad raw files ended in
        tracebacks; a missing PDK_ROOT was not named.
@@ -384,6 +387,104 @@ decision, or a 0.5 A line never starts the hold) and W4 (the weak-supply
 release is a sum of the decision, the hold and the gate's fall). W2 is kept:
 DRV1's pull-down still waits for SD, and the powered_zap_long rows at 20 and
 30 V cover it. W4 is printed by weak_supply.
+
+Fifth review: the drawn arrays, the TM pad and the macro
+--------------------------------------------------------
+
+The clamp array, the TM pad protection and the whole macro were drawn and
+signed off, and the third review's T3 and T8 and the review of the change's
+U3 and U5 were closed on them. The drawn array was then reviewed on its own:
+the bus resistance as drawn against the estimate, the voltage drop of the
+1 A path, and the ring and collector spacings. Figures come from ``signoff
+run`` of signoff/clamp_array.toml (array alone, wire resistance extracted),
+signoff/vdd5_clamp_macro.toml (the macro extracted whole with wire
+resistance) and signoff/vdd5_clamp.toml (every block extracted with its
+capacitance, the arrays' buses lumped, doc/notes/drawn_macro.rst), unless
+marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with figures
+   * - T3
+     - 2 kV HBM from TM to VSS, supplies unpowered: nothing conducted and TM
+       reached about 2 kV.
+     - serious
+     - tm_protect: a primary of 16 clamp units from TM to VSS, driven by
+       tm_pad from TM itself (its output PMOS on from the first volt) and
+       held off by two NMOS gated by VDD18, so it is armed only while VDD18
+       is absent. RS (about 1.05 kohm of res_high_po) feeds TMI, where the
+       secondary MSC, gated with the primary, holds MS1's gate. The PMOS
+       well on TM sits in an n+ ring with a p+ ring around it, and MSC in
+       its p+ ring inside an n-well ring on TM. No diode to VDD5.
+     - tm_zap (TM against VSS, VDD5 and VDD18, both polarities, -40 and
+       105 C): TM 5.55 to 6.67 V, least -1.49 to -1.67 V, largest oxide
+       voltage on TM's side 6.66 V (ss_cold, 105 C, the primary's own gate).
+   * - U3
+     - A clamp powered from TM would fire on the tester's edge and hold TM
+       near 1 V, below the TM branch's threshold.
+     - serious
+     - The disarm by VDD18 (T3); no TM leakage row, TM's input current
+       printed.
+     - tm_edge_current: 0.32, 0.004 and 6.0 uA (tt, ss_cold, ff_hot)
+       against 50 uA. The primary takes at most 1.6 uA on the edge and
+       leaks 0.34 uA at ff_hot from TM, not from VDD5. TM draws 18.0 to
+       21.8 uA at the end of the run, of which MPAD takes 16.6 to 21.4 uA.
+   * - T8
+     - The array was schematic under an estimated bus of 0.22 ohm, the
+       estimate being 0.3 to 0.7 V short at 1 A, and there was no macro,
+       LEF or top-level LVS netlist.
+     - moderate
+     - layout/clamp_array.tcl: 2 rows of 13 units, each in its p+ ring,
+       ring sides shared, an n-well collector ring on VDD5 around the
+       array, metal3 and metal4 bands over every unit's drains and
+       sources, a VDD5 plate and a VSS plate on metal5 along the two long
+       edges with metal5 fingers between them, the gate fed at the middle.
+       layout/vdd5_clamp.tcl joins core, array, tm_clamp and tm_pad and
+       writes the LEF.
+     - Array alone: VDD5 at 1 A with the gate at VDD5, 3.51 to 4.26 V
+       (ss_cold and 105 C worst) against 4.5 V. Macro: 1 A TLP 3.82 to
+       4.56 V, DRC, LVS and LEF clean.
+   * - U5
+     - 15000 um2 for the whole IP could not be reached; 22000 to
+       26000 um2 was the estimate.
+     - serious
+     - The core drawn compact (11983 um2), the primary in one row over the
+       core, the pad cell beside the array.
+     - vdd5_clamp.area_um2 19907 against the goal of 20000 (kit's cell
+       15000 um2).
+
+Review of the drawn array and macro:
+
+- Bus resistance. From Magic's network of the array with 1 A spread over
+  every diffusion contact, the buses give about 65 mohm on each side,
+  130 mohm pin to pin, and 108 mohm when the plates are fed along their
+  edges as the macro feeds them; the diffusion contacts add about
+  105 mohm. Against capacitance alone, the wire resistance lifts the
+  1 A TLP peak by 0.23 V at tt (3.994 against 3.759 V), which is 0.22 ohm,
+  the schematic's estimate. The third review's fear of 0.3 to 0.7 V more
+  did not come true: the drawn IP peaks at 3.99 V at tt where the
+  schematic array under its estimate gave 4.22 V (``signoff sim`` of tlp).
+- Voltage drop of the 1 A path. The array alone takes 1 A at 4.26 V at
+  ss and 105 C, 0.24 V below its 4.5 V budget, and the macro's TLP peak
+  is 4.56 V there, 2.4 V below the limit.
+- Rings and spacings. The collector's n+ tap lies 1.0 um from the units'
+  p+ rings (0.76 um or more, diff/tap.20), its well 0.35 um past the tap.
+  tm_pad keeps its wells 0.6 um inside its edge, 2.1 um from the array's
+  collector well. tm_clamp's collector well lies 1.0 um above the core's
+  upper VSS rail. Magic's full rules and the kit's KLayout deck pass on
+  the macro.
+- Open: with tm_clamp extracted with wire resistance, a negative 2 kV zap
+  from TM to VSS reached -4.57 V at tt and -40 C (one ``signoff sim``
+  run), against -1.67 V with capacitance and the lumped buses that the
+  IP's configuration runs. Magic lumps each finger's gate and contacts at
+  one point, which may overstate the resistance of that path; it is
+  listed in signoff/pending.
 
 Corners and mismatch
 --------------------

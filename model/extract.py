@@ -137,30 +137,39 @@ def driver_deck():
                   f"idraw_{suffix} xcore_{suffix}.detn 0 pwl(0 0 {DRIVER_EVENT} 0 {DRIVER_EVENT + 0.1e-9} 5m "
                   f"{DRIVER_EVENT + width} 5m {DRIVER_EVENT + width + 0.1e-9} 0)",
                   f"vsense_{suffix} gate_{suffix} array_gate_{suffix} 0",
-                  f"xarray_{suffix} vdd5_{suffix} 0 array_gate_{suffix} clamp_array"]
+                  f"xarray_{suffix} vdd5_{suffix} 0 array_gate_{suffix} drawn_array"]
         saves.append(f".save v(vdd5_{suffix}) v(gate_{suffix}) v(xcore_{suffix}.set) v(xcore_{suffix}.detn) "
                      f"v(xcore_{suffix}.sd) i(vsense_{suffix})")
     body = "\n".join(parts + saves) + "\n" + control([f"tran 1n {DRIVER_EVENT + 8e-6} 0 2n", "write driver.raw"])
-    return deck("Driver delay and gate release into the clamp array", expand(ROOT / "spice/clamp_array.spice") + body)
+    return deck("Driver delay and gate release into the clamp array", ARRAY_WITH_BUS + body)
+
+
+# the drawn array behind its lumped buses, as the IP's benches see it
+ARRAY_WITH_BUS = expand(ROOT / "spice/array_buses.spice") + """
+.subckt drawn_array VDD5 VSS GATE
+xarray vdd5_array vss_array GATE clamp_array
+xbus VDD5 VSS vdd5_array vss_array array_bus
+.ends drawn_array
+"""
 
 
 def array_deck():
     body = f"""vdrain drain 0 0
 vgate gate 0 0
-xgrid drain 0 gate clamp_array
+xgrid drain 0 gate drawn_array
 vrail rail 0 0
-xrail rail 0 rail clamp_array
+xrail rail 0 rail drawn_array
 vramp ramp 0 pwl(0 0 100n 5)
-xramp ramp 0 0 clamp_array
+xramp ramp 0 0 drawn_array
 vmiller_drain miller_drain 0 pwl(0 0 100n 5)
 vmiller_gate miller_gate 0 1
-xmiller miller_drain 0 miller_gate clamp_array
+xmiller miller_drain 0 miller_gate drawn_array
 {control([
         "set wr_singlescale", "set wr_vecnames",
         f"dc vdrain 0 {TOP} {DRAIN_STEP} vgate 0 {TOP} {GATE_STEP}", "wrdata array_grid.txt i(vdrain)",
         f"dc vrail 0 {TOP} {RAIL_STEP}", "wrdata array_rail.txt i(vrail)",
         "tran 0.1n 100n", "wrdata array_ramp.txt i(vramp)", "wrdata array_miller.txt i(vmiller_gate)"])}"""
-    return deck("Clamp array I-V with its bus resistance", expand(ROOT / "spice/clamp_array.spice") + body)
+    return deck("Clamp array I-V with its bus resistance", ARRAY_WITH_BUS + body)
 
 
 def tlp_deck():

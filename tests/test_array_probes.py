@@ -15,10 +15,10 @@ from array_probes import NetlistError  # noqa: E402
 DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
 
 
-def extracted(fingers=208, width=12.5, swapped=3):
+def extracted(fingers=208, width=12.5, swapped=3, subckt="clamp_array"):
     """An array as Magic writes it: one finger a line, every third one with
     drain and source named the other way round, and a wire piece between."""
-    lines = [".subckt clamp_array VDD5 VSS GATE"]
+    lines = [f".subckt {subckt} VDD5 VSS GATE"]
     for index in range(fingers):
         drain, source = ("VSS", "VDD5") if index % swapped == 0 else ("VDD5", "VSS")
         lines.append(f"X{index} {drain} GATE {source} VSS {DEVICE} ad=1.8 pd=13.1 as=1.8 ps=13.1 "
@@ -32,18 +32,24 @@ def extracted(fingers=208, width=12.5, swapped=3):
 # NETLIST
 
 def test_devices_in_netlist_order():
-    names = array_probes.array_devices(extracted())
+    names = array_probes.array_devices(extracted(), "clamp_array")
     assert len(names) == 208
     assert names[:2] == ["x0", "x1"]
 
 
 def test_continuation_lines_are_joined():
     text = extracted().replace(" w=12.5 l=0.5", "\n+ w=12.5 l=0.5")
-    assert len(array_probes.array_devices(text)) == 208
+    assert len(array_probes.array_devices(text, "clamp_array")) == 208
+
+
+def test_each_array_has_its_width():
+    assert len(array_probes.array_devices(extracted(fingers=128, subckt="tm_clamp"), "tm_clamp")) == 128
+    with pytest.raises(NetlistError) as caught:
+        array_probes.array_devices(extracted(subckt="tm_clamp"), "tm_clamp")
+    assert "tm_clamp add up to 2600 um, not 1600 um" in str(caught.value)
 
 
 @pytest.mark.parametrize("text, fault", [
-    (extracted().replace("clamp_array", "clamp_unit"), "no .subckt clamp_array"),
     (extracted().replace(".ends", ""), "has no .ends"),
     (extracted(fingers=104), "add up to 1300 um, not 2600 um"),
     (extracted(width=25.0), "add up to 5200 um"),
@@ -51,17 +57,41 @@ def test_continuation_lines_are_joined():
 ])
 def test_bad_netlists_fail(text, fault):
     with pytest.raises(NetlistError) as caught:
-        array_probes.array_devices(text)
+        array_probes.array_devices(text, "clamp_array")
     assert fault in str(caught.value)
 
 
+@pytest.mark.parametrize("text, fault", [
+    (extracted(subckt="clamp_unit"), "found none"),
+    (extracted() + extracted(fingers=128, subckt="tm_clamp"), "found ['clamp_array', 'tm_clamp']"),
+])
+def test_one_known_array_a_netlist(text, fault):
+    with pytest.raises(NetlistError) as caught:
+        array_probes.subckt_of(text)
+    assert fault in str(caught.value)
+
+
+def run_script(tmp_path, *netlists):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "array_probes.py"),
+                           str(tmp_path / "s.inc"), str(tmp_path / "s.sp"), *map(str, netlists)],
+                          capture_output=True, text=True)
+
+
 def test_script_refuses_a_missing_netlist(tmp_path):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "array_probes.py"),
-                             str(tmp_path / "absent.spice"), str(tmp_path / "s.inc"), str(tmp_path / "s.sp")],
-                            capture_output=True, text=True)
+    result = run_script(tmp_path, tmp_path / "absent.spice")
     assert result.returncode != 0
     assert "absent.spice" in result.stderr
     assert not (tmp_path / "s.inc").exists()
+
+
+def test_script_writes_both_arrays(tmp_path):
+    (tmp_path / "array.spice").write_text(extracted())
+    (tmp_path / "tm.spice").write_text(extracted(fingers=128, subckt="tm_clamp"))
+    assert run_script(tmp_path, tmp_path / "array.spice", tmp_path / "tm.spice").returncode == 0
+    saves = (tmp_path / "s.inc").read_text()
+    assert saves.count("@m.xdut.xarray.") == 208 * 2
+    assert saves.count("@m.xdut.xtm.xclamp.") == 128
+    assert "let tm_channel = tm_channel + @m.xdut.xtm.xclamp.x127." in (tmp_path / "s.sp").read_text()
 
 
 # SUMS IN NGSPICE
@@ -96,7 +126,7 @@ def run_sums(tmp_path, volts):
     netlist = tmp_path / "array.spice"
     netlist.write_text(extracted())
     saves, sums, raw = tmp_path / "saves.inc", tmp_path / "sums.sp", tmp_path / "test.raw"
-    array_probes.main([str(netlist), str(saves), str(sums)])
+    array_probes.main([str(saves), str(sums), str(netlist)])
     deck = tmp_path / "test.sp"
     deck.write_text(DECK.format(device=DEVICE, array=extracted(), volts=volts, saves=saves, sums=sums, raw=raw))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)

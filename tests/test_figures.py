@@ -220,6 +220,22 @@ def test_tlp_current_is_taken_at_the_end_of_the_flat_top():
     assert result["dis_peak_v"] == 0.3
 
 
+def test_macro_tlp_reads_the_pins_alone():
+    time = np.linspace(0, 200e-9, 2001)
+    source = np.interp(time, [0, 10e-9, 110e-9, 120e-9], [0, 57, 57, 0])
+    current = np.interp(time, [0, 10e-9, 100e-9, 110e-9, 120e-9], [0, 1.2, 1.0, 1.0, 0])
+    vdd5 = np.interp(time, [0, 8e-9, 20e-9, 200e-9], [0, 6.2, 4.5, 4.5])
+    result = figures.macro_tlp({"time": time, "v(vdd5)": vdd5, "v(tlp)": source, "i(vtlp)": -current})
+    assert result["pin_current_a"] == pytest.approx(1.0, abs=1e-3)
+    assert result["vdd5_peak_v"] == pytest.approx(6.2, abs=0.01)
+
+
+def test_macro_tlp_needs_the_source_current():
+    time = np.linspace(0, 200e-9, 201)
+    with pytest.raises(MeasureError):
+        figures.macro_tlp({"time": time, "v(vdd5)": time, "v(tlp)": time})
+
+
 # ZAPS WITH THE DISABLE
 
 def zap(late_level):

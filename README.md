@@ -30,6 +30,19 @@ a tester's TM at the VDD5 level acts from the first instant of a ramp. Both
 branches that pull NTM down, the TM branch and the hold branch, need VDD18
 up, so no path sets or holds the disable with VDD18 down.
 
+The pin TM has its own ESD protection, tm_protect, in front of the core,
+which sees TMI instead. A primary clamp of 16 clamp_unit devices (1.6 mm)
+runs from TM to VSS with its gate on GTM. Its trigger, the leaf tm_pad, is
+powered from TM itself: CC couples TM onto RCN, an inverter holds X at VSS,
+and the output PMOS MP2, whose gate X sits at VSS with no charge, lifts GTM
+with TM from the first volt of a zap. Two NMOS gated by VDD18 disarm it (MD1
+holds RCN and MD2 holds GTM at VSS), so with VDD18 up X rises with TM, MN2
+holds GTM low, and a tester's TM edge leaves the primary off. RS
+(res_high_po, about 1.05 kohm) feeds TMI, where the secondary MSC, gated with
+the primary, holds MS1's gate within 1.8 V of VSS during a positive zap. A
+negative zap is carried by the units' drain junctions. No diode runs to
+VDD5, since the tester holds TM high while VDD5 rises.
+
 When the latch decides, INV2 pulls HOLD down and SD rises. SD comes from
 HOLD through three inversions in the hold timer, the middle one tripping
 near a third of VDD5, so it is a clean logic level. SD enables DRV1's
@@ -105,8 +118,39 @@ The single row of the previous revision measured 445.2 x 63.5 um
 
 ![Trigger core layout](doc/plots/trigger_core_layout.png)
 
-The layout picture is drawn from the built GDS by doc/plot_layout.py
+The layout pictures are drawn from the built GDS by doc/plot_layout.py
 (`make plots`).
+
+The whole IP is one macro, drawn by layout/vdd5_clamp.tcl from the core,
+the clamp array, the TM pad's primary (tm_clamp) and its pad cell (tm_pad),
+with VDD5, VSS, VDD18, TM and TRIG_OBS labelled on metal5 in the top cell
+and a LEF written by Magic (build/layout/vdd5_clamp.lef). The array lies at
+the bottom, its VDD5 plate and gate spine facing the core, so the 1 A path
+runs from the VDD5 plate along the top edge of the array to the VSS plate
+along its bottom edge, with every unit's drain and source strapped on
+metal3 and metal4 bands and metal5 fingers between the plates. The gate
+leaves the spine on metal3 under the core and rises on metal5 over the
+core's lower row to the driver's stub. tm_clamp spans the top, its VSS plate
+over the core's upper VSS rail and its TM plate along the macro's top edge,
+and tm_pad fills the corner beside the array. TM and GTM come down a channel
+on the right edge on metal4 and metal3.
+
+| Block | Width x height (um) | Area (um2) |
+|---|---|---|
+| trigger_core | 129.8 x 92.3 | 11983 |
+| clamp_array (26 units, 2 rows) | 107.6 x 33.1 | 3556 |
+| tm_clamp (16 units, 1 row) | 130.7 x 18.6 | 2433 |
+| tm_pad | 21.5 x 33.0 | 710 |
+| vdd5_clamp (the macro) | 132.5 x 150.3 | 19907 |
+
+The macro is 19907 um2 against the budget of 20000 um2, which
+signoff/vdd5_clamp_macro.toml holds as a goal; the blocks take 18682 um2
+and the gaps, the gate's landing under the core and the right-hand channel
+1225 um2. The kit's own 5 V clamp cell, sky130_fd_io__top_hvclampv2, is
+75 x 200 um (15000 um2) and holds 2.6 mm of the same device and an
+inverter trigger, but no test input, observe output or pad protection.
+
+![Macro layout](doc/plots/vdd5_clamp_layout.png)
 
 ## Ports
 
@@ -121,38 +165,38 @@ The layout picture is drawn from the built GDS by doc/plot_layout.py
 ## Results
 
 Every figure below comes from `signoff run signoff/vdd5_clamp.toml`, with
-the trigger core drawn and extracted (capacitance only) and the clamp array
-schematic under its estimated bus and gate-line loads. The latch and replica
-rows come from block benches of the schematic leaf cells, since the
-extracted core is flat. The rows model_peak and detector_tau come from the
-model bench, whose block decks run the extracted core. signoff's values.csv
-marks every row "schematic" because the clamp array is simulated from its
-schematic; the cells file of each run shows the trigger core extracted by
-Magic. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C, high R and C)
+every drawn block (trigger core, clamp array, tm_clamp, tm_pad) extracted by
+Magic with its capacitance and the two arrays' buses as lumped resistors
+worked out from their extraction with wire resistance
+(doc/notes/drawn_macro.rst). The arrays' own configuration and the macro's
+run them with wire resistance (below). The latch and replica rows come from
+block benches of the schematic leaf cells, since the extracted core is flat.
+The rows model_peak and detector_tau come from the model bench, whose block
+decks run the extracted core and array. Corners are tt (5.0 V, 27 C), ss_cold (4.5 V, -40 C, high R and C)
 and ff_hot (5.5 V, 105 C, low R and C). Where a row runs at both temperature
 ends, at two supply limits or over mismatch samples, the worse value is
 shown. Clamp current in the step, glitch and new rows counts all that the
-array takes from VDD5 (channel, impact-ionisation substrate current, GIDL
-and drain junction, displacement excluded); ramp_current and tm_current keep
+array takes from VDD5 (channel and impact-ionisation substrate current; GIDL
+and junction leakage, under 1 uA, are left out); ramp_current and tm_current keep
 the channel current that the specification states.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_typical (HBM 2 kV peak) | at most 7.0 V | 4.31 | | |
-| function_corners (HBM, -40 and 105 C) | at most 7.0 V | 4.67 | 4.79 | 4.55 |
-| tlp_peak (1 A) | at most 7.0 V | 4.22 | 4.33 | 4.11 |
+| function_typical (HBM 2 kV peak) | at most 7.0 V | 4.27 | | |
+| function_corners (HBM, -40 and 105 C) | at most 7.0 V | 4.63 | 4.76 | 4.51 |
+| tlp_peak (1 A) | at most 7.0 V | 4.18 | 4.29 | 4.07 |
 | tlp_current | at least 1.0 A | 1.06 | 1.05 | 1.06 |
-| tlp_stretch (1.5 A, not judged) | at most 6.5 V | 5.09 | 4.9 | 5.38 |
-| step_on_time | at least 300 ns | 1631 | 1827 | 1396 |
-| step_release | at most 5.0 us | 1.79 | 1.95 | 1.64 |
-| ramp_current | at most 100 uA | 0.0041 | 3.1e-06 | 0.653 |
+| tlp_stretch (1.5 A, not judged) | at most 6.5 V | 5.04 | 4.86 | 5.34 |
+| step_on_time | at least 300 ns | 1668 | 1861 | 1436 |
+| step_release | at most 5.0 us | 1.85 | 1.99 | 1.69 |
+| ramp_current | at most 100 uA | 0.0043 | 3.2e-06 | 0.686 |
 | powerup_latch | 0 | 0 | 0 | 0 |
 | glitch_latch (30 samples) | 0 | 0 | 0 | 0 |
 | glitch_settle (30 samples) | at most 200 ns | 0 | 0 | 0 |
-| tm_current | at most 50 uA | 0.151 | 0.0012 | 3.71 |
-| tm_observe | at most 50 ns | 0.173 | 0.359 | 2.04 |
-| leakage | at most 2 uA | | | 0.704 |
-| quiescent | at most 5 uW | 0.0298 | | |
+| tm_current | at most 50 uA | 0.312 | 0.0038 | 5.92 |
+| tm_observe | at most 50 ns | 1.55 | 3.12 | 2.67 |
+| leakage | at most 2 uA | | | 0.713 |
+| quiescent | at most 5 uW | 0.0344 | | |
 | model_peak (model against transistors, 1 A TLP peak) | at most 5 % | 0.0118 | 0.006 | 0.016 |
 
 tm_observe is timed from the replica's output (REP), where the detector's
@@ -171,38 +215,38 @@ The project adds rows of its own for cases found in review:
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | step_sets (latch decisions in the step) | at most 1 | 1 | 1 | 1 |
-| decoupled_release (step into 33 nF) | at most 5.0 us | 1.95 | 2.08 | 1.81 |
+| decoupled_release (step into 33 nF) | at most 5.0 us | 1.99 | 2.12 | 1.87 |
 | decoupled_sets | at most 1 | 1 | 1 | 1 |
-| limited_release (100 mA into 47 nF) | at most 5.0 us | 2.44 | 2.46 | 2.41 |
+| limited_release (100 mA into 47 nF) | at most 5.0 us | 2.48 | 2.48 | 2.46 |
 | limited_sets | at most 1 | 1 | 1 | 1 |
 | observe_unpowered (TRIG_OBS peak, VDD5 absent) | at most 0.2 V | 3.7e-08 | 3.4e-08 | 5.7e-08 |
-| fast_ramp_dis (DIS peak, 50 ns ramp, TM floating) | at most 0.5 V | 0.139 | 0.149 | 0.124 |
-| fast_ramp_on_time | at least 300 ns | 1443 | 1499 | 1402 |
+| fast_ramp_dis (DIS peak, 50 ns ramp, TM floating) | at most 0.5 V | 0.14 | 0.15 | 0.125 |
+| fast_ramp_on_time | at least 300 ns | 1464 | 1517 | 1426 |
 | hbm_dis, tlp_dis, tlp15_dis (DIS peak) | at most 0.5 V | 0.206 | 0.204 | 0.207 |
-| hbm8k_dis (8 kV, VDD18 floating) | at most 0.5 V | 0.279 | 0.282 | 0.276 |
-| hbm8k_late (VDD5 after 200 ns) | at most 7.0 V | 5.31 | 5.44 | 5.18 |
-| hbm8k_vdd18_dis (8 kV, VDD18 up) | at most 0.5 V | 0.278 | 0.282 | 0.276 |
-| hbm8k_vdd18_late | at most 7.0 V | 5.31 | 5.43 | 5.18 |
-| tlp_vdd18_dis (1 A, VDD18 up) | at most 0.5 V | 0.184 | 0.179 | 0.189 |
-| tlp_vdd18_peak | at most 7.0 V | 4.22 | 4.33 | 4.11 |
+| hbm8k_dis (8 kV, VDD18 floating) | at most 0.5 V | 0.279 | 0.282 | 0.277 |
+| hbm8k_late (VDD5 after 200 ns) | at most 7.0 V | 5.26 | 5.39 | 5.13 |
+| hbm8k_vdd18_dis (8 kV, VDD18 up) | at most 0.5 V | 0.279 | 0.282 | 0.277 |
+| hbm8k_vdd18_late | at most 7.0 V | 5.26 | 5.39 | 5.13 |
+| tlp_vdd18_dis (1 A, VDD18 up) | at most 0.5 V | 0.186 | 0.182 | 0.19 |
+| tlp_vdd18_peak | at most 7.0 V | 4.18 | 4.29 | 4.07 |
 | detector_tau (model bench, extracted core) | 0.55 to 0.95 us | 0.753 | 0.897 | 0.621 |
 | latch_set_lag_2v2, _5v5 | at most 1.6 V | 1.31 | 1.46 | 1.13 |
 | latch_reset_lag_2v2, _5v5 | at least 0.4 V | 0.455 | 0.457 | 0.468 |
 | latch_hysteresis_2v2, _5v5 | at least 0.15 V | 0.177 | 0.193 | 0.156 |
-| fast_ramp_dis_mismatch (30 samples) | at most 0.5 V | 0.14 | 0.15 | 0.126 |
-| tm_observe_mismatch (30 samples) | at most 50 ns | 0.485 | 3.33 | 2.65 |
+| fast_ramp_dis_mismatch (30 samples) | at most 0.5 V | 0.141 | 0.151 | 0.127 |
+| tm_observe_mismatch (30 samples) | at most 50 ns | 2.7 | 3.29 | 2.95 |
 | step_sets_mismatch (30 samples) | at most 1 | 1 | 1 | 1 |
-| step_release_mismatch (30 samples) | at most 5.0 us | 1.86 | 2.02 | 1.68 |
-| replica_match (INV1 and replica trip lags, 30 samples) | at most 0.15 V | 0.0455 | 0.0515 | 0.0354 |
+| step_release_mismatch (30 samples) | at most 5.0 us | 1.91 | 2.06 | 1.74 |
+| replica_match (INV1 and replica trip lags, 30 samples) | at most 0.15 V | 0.0453 | 0.0517 | 0.0358 |
 | glitch1v_sets (1.0 V glitch on 5.5 V, 30 samples) | 0 | 0 | 0 | 0 |
-| weak_supply_release (3 and 10 mA into 1 nF, PMOS current mirror) | at most 5.0 us | 3.18 | 3.34 | 3.03 |
+| weak_supply_release (3 and 10 mA into 1 nF, PMOS current mirror) | at most 5.0 us | 3.33 | 3.48 | 3.19 |
 | weak_supply_sets | at most 1 | 1 | 1 | 1 |
-| weak_supply_release_2ma (stretch, not judged) | at most 5.0 us | 2.75 | 3.19 | 2.96 |
-| weak_supply_release_20ma (stretch, not judged) | at most 5.0 us | 20 (never) | 20 (never) | 2.69 |
+| weak_supply_release_2ma (stretch, not judged) | at most 5.0 us | 2.76 | 3.18 | 2.99 |
+| weak_supply_release_20ma (stretch, not judged) | at most 5.0 us | 5.66 | 20 (never) | 2.79 |
 | hold (timer and driver, decisions of 0.5 to 5 ns) | at least 1.25 us | 1.79 | 2.08 | 1.49 |
 
 Two budgets of the plan are missed while their rows hold. Leakage at ff_hot
-is 0.70 uA against a budget of 0.5 uA (limit 2 uA). The set lag at ff_hot
+is 0.71 uA against a budget of 0.5 uA (limit 2 uA). The set lag at ff_hot
 and 2.2 V is 0.81 V against the budget's floor of 0.9 V. It follows INV1's
 PMOS threshold, and the glitch rows under mismatch at every corner are its
 test (doc/notes/latch_hysteresis.rst). The hysteresis at ff_hot and 5.5 V
@@ -210,6 +254,35 @@ test (doc/notes/latch_hysteresis.rst). The hysteresis at ff_hot and 5.5 V
 little margin. The crossings of the specification's ranges (`make
 crossings`, schematic) are in doc/crossings.rst; they were not run again on
 this revision.
+
+### TM pad
+
+tm_zap puts 2 kV HBM between TM and one of VSS, VDD5 and VDD18 (the kit's
+sky130_fd_io__top_lvclamp stands in for the chip's VDD18 clamp), both
+polarities, with every supply unpowered; each figure is the worst of the
+three reference pins and both polarities at -40 and 105 C. tm_edge drives
+TM from 0 to the corner's VDD5 in 10 ns through 1 kohm, 1 us before the
+ramp and step of the tm bench. Figures from `signoff run
+signoff/vdd5_clamp.toml` with tm_pad and tm_clamp drawn and extracted
+(capacitance, with tm_clamp's bus lumped).
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| tm_zap_peak (TM - VSS, -40 / 105 C) | at most 7.0 V | 5.68 / 6.55 | 5.80 / 6.67 | 5.55 / 6.43 |
+| tm_zap_min | at least -2.5 V | -1.67 / -1.49 | -1.67 / -1.49 | -1.66 / -1.49 |
+| tm_zap_gate (largest oxide voltage on TM's side) | at most 7.0 V | 5.67 / 6.54 | 5.79 / 6.66 | 5.55 / 6.42 |
+| tm_edge_current (clamp channel) | at most 50 uA | 0.32 | 0.004 | 6.02 |
+
+The worst oxide is the primary's own gate against VSS, at TM's level. MPAD's
+gate against its drain stays within 5.5 V, so MPAD stays where it is. With
+tm_clamp extracted with wire resistance instead, the negative zap reached
+-4.57 V at tt and -40 C in one run; that difference is open in
+signoff/pending. Beside the rows, tm_edge prints the primary's channel
+current, which peaks at 0.014, 2.4e-05 and 1.6 uA on the edge (tt, ss_cold,
+ff_hot) and leaks 0.34 uA at ff_hot with TM at 5.48 V. That leakage is drawn
+from TM, not from VDD5, so the leakage row is unchanged. TM's input current
+at the end of the run is 19.7, 21.8 and 18.0 uA, of which MPAD, whose gate
+is then at 6 V, takes 19.0, 21.4 and 16.6 uA.
 
 ### Powered rail
 
@@ -225,12 +298,12 @@ so.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| powered_zap_late (after the first 20 ns of the flat top) | at most 7.0 V | 4.49 | 4.58 | 4.4 |
-| powered_zap_release (from the line's end) | at most 5.0 us | 3.22 | 3.7 | 2.71 |
-| powered_zap_long_late (both lines, 20 to 114 V) | at most 7.0 V | 6.75 | 6.84 | 6.66 |
-| powered_zap_long_release (from the second line's end) | at most 5.0 us | 2.59 | 2.77 | 2.71 |
-| powered_zap_edge (pending) | at most 7.0 V | 8.00 | 7.99 | 7.98 |
-| powered_zap_long_edge (pending) | at most 7.0 V | 8.00 | 7.99 | 7.98 |
+| powered_zap_late (after the first 20 ns of the flat top) | at most 7.0 V | 4.46 | 4.55 | 4.37 |
+| powered_zap_release (from the line's end) | at most 5.0 us | 3.28 | 3.76 | 2.76 |
+| powered_zap_long_late (both lines, 20 to 114 V) | at most 7.0 V | 6.7 | 6.79 | 6.61 |
+| powered_zap_long_release (from the second line's end) | at most 5.0 us | 2.58 | 2.82 | 2.76 |
+| powered_zap_edge (pending) | at most 7.0 V | 7.79 | 7.92 | 7.92 |
+| powered_zap_long_edge (pending) | at most 7.0 V | 8.06 | 7.92 | 8.08 |
 
 The late peak grows with the line and is set by the array's I-V at 2.2 A:
 the worst figures are all at 114 V and 105 C. After the line the hold
@@ -380,8 +453,8 @@ datasheet's results table from the last `make test`.
 
 | Path | Content |
 |---|---|
-| xschem/ | leaf cells: rc_detector, trigger_latch, hold_timer, clamp_driver, observe, tm_input, clamp_unit |
-| spice/ | clamp_array, trigger_core, its estimated wire loads, vdd5_clamp (the IP) |
+| xschem/ | leaf cells: rc_detector, trigger_latch, hold_timer, clamp_driver, observe, tm_input, tm_pad, clamp_unit |
+| spice/ | clamp_array, trigger_core, its estimated wire loads, tm_protect (the TM pad), vdd5_clamp (the IP) |
 | layout/ | Magic scripts of the drawn leaf cells and of the trigger core that joins them |
 | benches/ | ngspice decks, shared bench parts, figures.py (figures from each deck's raw file) |
 | signoff/ | vdd5_clamp.toml (the IP), trigger_core.toml (the drawn core), the locked limits, the pending list |

@@ -49,9 +49,12 @@ working, and reads the detector on TRIG_OBS in the 1.8 V domain.
 ## Results
 
 Every figure of this table comes from `signoff run signoff/vdd5_clamp.toml`
-(values of the run in build/signoff/vdd5_clamp/spec/values.csv) with the
-trigger core drawn and extracted (capacitance only) and the clamp array
-schematic under its estimated bus and gate-line loads. Corners are tt (5.0 V,
+(values of the run in build/signoff/vdd5_clamp/spec/values.csv) with every
+drawn block extracted by Magic with its capacitance: the trigger core, the
+clamp array, tm_clamp and tm_pad. The two arrays' buses run as lumped
+resistors worked out from their extraction with wire resistance
+(doc/notes/drawn_macro.rst), because that extraction makes the mismatch
+rows too slow for CI. Corners are tt (5.0 V,
 27 C), ss_cold (4.5 V, -40 C, high R and C) and ff_hot (5.5 V, 105 C, low R
 and C). Min and max are taken over every corner, temperature end and
 mismatch sample that the row runs; typ is the value at tt and 27 C. The
@@ -124,8 +127,35 @@ decks run the extracted core.
 
 The drawn trigger core has its own configuration, signoff/trigger_core.toml,
 which passes DRC (the kit's KLayout deck and Magic's full rules), LVS, and
-its row: GATE above 2.5 V within 0.68 to 0.78 ns of VDD5 passing 1.5 V on the
-HBM edge, against 0.9 ns. The core measures 281.2 x 57.5 um (16169 um2).
+its row: GATE above 2.5 V within 0.82 to 0.89 ns of VDD5 passing 1.5 V on
+the HBM edge, against 0.9 ns. The clamp array's configuration,
+signoff/clamp_array.toml, extracts it with its wire resistance: it takes
+1 A at 3.51 to 4.26 V with its gate at VDD5 (ss_cold and 105 C worst),
+against 4.5 V.
+
+## Macro
+
+The IP is delivered as one macro, vdd5_clamp, 132.45 x 150.3 um
+(19907 um2), with its GDS and a LEF (CLASS BLOCK) written by Magic, both
+built by `make layout` (build/layout/vdd5_clamp.gds and .lef). Every pin is
+on metal5 and reaches an edge of the macro:
+
+| Pin | Layer | Edge | Shape |
+|---|---|---|---|
+| VDD5 | metal5 | left | the array's VDD5 plate, 8.3 um high along the array's top edge |
+| VSS | metal5 | left and bottom | the array's VSS plate along the bottom edge |
+| TM | metal5 | left and top | tm_clamp's TM plate along the top edge |
+| VDD18 | metal5 | right | 2 um wide |
+| TRIG_OBS | metal5 | right | 4 um wide |
+
+Connect VDD5 and VSS to the pad ring along the plates' whole length: the
+1 A path runs from plate to plate inside the array. The macro's own
+configuration, signoff/vdd5_clamp_macro.toml, passes DRC, LVS against the
+netlist without wire loads, the LEF check, and a 1 A TLP on the macro
+extracted whole with wire resistance: 3.82 to 4.56 V over the corners and
+both temperature ends. The kit's own 5 V clamp cell is 75 x 200 um
+(15000 um2) for the same 2.6 mm of device without a test input, observe
+output or pad protection.
 
 ## Model
 
@@ -217,6 +247,19 @@ shows the tester that the detector fired. After TM falls the disable holds
 until the detector is idle, so TM may be released while VDD5 is still high.
 Leave TM open or tie it to VSS in the application. A floating TM is held off
 by its own 2 pF, also during zaps, and needs VDD18 to act at all.
+
+**TM pad.** TM has its own clamp to VSS (1.6 mm of the array's device),
+armed only while VDD18 is absent, and reaches the core through about
+1.05 kohm with a secondary device behind it. A 2 kV HBM zap against VSS,
+VDD5 or VDD18 with the supplies unpowered holds TM between -1.7 and 6.7 V
+against VSS (ss_cold and 105 C worst), and every gate on TM's side within
+6.7 V. With VDD18 up the clamp stays off on a 10 ns tester edge, and TM
+draws the pull-down's current (17 to 22 uA with VDD5 at 6 V) plus at most
+0.34 uA of the clamp's leakage (ff_hot). Apply TM only with VDD18 up: with
+VDD18 absent the clamp holds TM near 1 V. Pad rules: the pad cell may add
+no diode from TM to VDD5, since a tester holds TM high while VDD5 rises; a
+clamp or diode from TM to VSS in the pad cell only adds to TM's own path,
+which runs to VSS.
 
 **Glitches.** Edges of 500 mV in 2 ns on the powered rail leave the clamp off
 at every corner, also under mismatch, and so do edges of 1.0 V (no latch
