@@ -197,7 +197,7 @@ the channel current that the specification states.
 | tm_observe | at most 50 ns | 1.55 | 3.12 | 2.67 |
 | leakage | at most 2 uA | | | 0.713 |
 | quiescent | at most 5 uW | 0.0344 | | |
-| model_peak (model against transistors, 1 A TLP peak) | at most 5 % | 0.0118 | 0.006 | 0.016 |
+| model_peak (model against transistors, 1 A TLP peak) | at most 5 % | 0.0075 | 0.006 | 0.009 |
 
 tm_observe is timed from the replica's output (REP), where the detector's
 state first shows, to TRIG_OBS, so the replica and both VDD5 inverters are
@@ -422,6 +422,11 @@ picture is drawn by $PYTHON_EXE (python3 by default), which must import the
 KLayout module.
 
 ## Running
+
+`.ci/run` on a clean clone took 44 minutes on 8 cores on this revision, over
+the 30 minutes aimed at; the IP's configuration alone takes about 35 of them,
+since its drawn arrays simulate 336 finger devices where the schematic had 42
+units.
 
 The project needs `signoff`, the sign-off command installed on the machine:
 only a run whose last line is SIGNOFF PASS is signed off. It also needs

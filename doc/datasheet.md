@@ -65,63 +65,68 @@ decks run the extracted core.
 
 | Row | Min | Typ | Max | Limit | Unit | Met |
 |---|---|---|---|---|---|---|
-| 2 kV HBM (100 pF, 1.5 kohm, 7.5 uH) into the unpowered VDD5 rail: peak at the VDD5 pin | 4.306 | 4.306 | 4.306 | at most 7 | V | yes |
-| 2 kV HBM into the unpowered VDD5 rail, at every corner and both ends of the temperature range | 3.936 | 4.047 to 4.672 | 4.793 | at most 7 | V | yes |
-| 1 A, 100 ns TLP, 10 ns rise, 50 ohm source into the unpowered rail, core extracted | 3.588 | 3.689 to 4.217 | 4.326 | at most 7 | V | yes |
-| current into VDD5 at the end of the 1 A TLP plateau | 1.053 | 1.056 to 1.066 | 1.068 | at least 1 | A | yes |
-| 1.5 A, 100 ns TLP, 10 ns rise, 50 ohm source into the unpowered rail | 4.901 | 5.088 | 5.382 | at most 6.5 | V | yes (stretch, not judged) |
-| current into VDD5 at the end of the 1.5 A TLP plateau | 1.522 | 1.528 | 1.532 | at least 1.5 | A | yes (stretch, not judged) |
-| 10 ns step to 5.5 V from a 10 ohm source: time the clamp channel current stays above 100 mA | 1396 | 1631 | 1827 | at least 300 | ns | yes |
-| same step: time from the step to the last instant the clamp channel current exceeds 1 mA, in a 12 us window | 1.635 | 1.795 | 1.945 | at most 5 | us | yes |
-| peak clamp channel current during a 0 to 5.5 V ramp over 20 us | 3.114e-06 | 0.004122 | 0.6532 | at most 100 | uA | yes |
+| 2 kV HBM (100 pF, 1.5 kohm, 7.5 uH) into the unpowered VDD5 rail: peak at the VDD5 pin | 4.267 | 4.267 | 4.267 | at most 7 | V | yes |
+| 2 kV HBM into the unpowered VDD5 rail, at every corner and both ends of the temperature range | 3.897 | 4.009 to 4.633 | 4.756 | at most 7 | V | yes |
+| 1 A, 100 ns TLP, 10 ns rise, 50 ohm source into the unpowered rail, core extracted | 3.555 | 3.657 to 4.185 | 4.295 | at most 7 | V | yes |
+| current into VDD5 at the end of the 1 A TLP plateau | 1.054 | 1.056 to 1.067 | 1.069 | at least 1 | A | yes |
+| 1.5 A, 100 ns TLP, 10 ns rise, 50 ohm source into the unpowered rail | 4.856 | 5.043 | 5.336 | at most 6.5 | V | yes (stretch, not judged) |
+| current into VDD5 at the end of the 1.5 A TLP plateau | 1.523 | 1.529 | 1.533 | at least 1.5 | A | yes (stretch, not judged) |
+| 10 ns step to 5.5 V from a 10 ohm source: time the clamp channel current stays above 100 mA | 1436 | 1668 | 1861 | at least 300 | ns | yes |
+| same step: time from the step to the last instant the clamp channel current exceeds 1 mA, in a 12 us window | 1.695 | 1.848 | 1.99 | at most 5 | us | yes |
+| peak clamp channel current during a 0 to 5.5 V ramp over 20 us | 3.199e-06 | 0.004294 | 0.6858 | at most 100 | uA | yes |
 | latch state (1 set, 0 unset) at the end of the 20 us ramp: the latch powers up unset | 0 | 0 | 0 | at most 0 |  | yes |
 | latch state (1 set, 0 unset) after a 500 mV step with a 2 ns edge on a 5.5 V rail | 0 | 0 | 0 | at most 0 |  | yes |
 | same step: time from the step to the last instant the clamp channel current exceeds 1 mA, 0 if it never does | 0 | 0 | 0 | at most 200 | ns | yes |
-| TM held high: peak clamp channel current during a 0 to 6.0 V ramp over 1 us and the rest of the tm run | 0.001241 | 0.1515 | 3.712 | at most 50 | uA | yes |
-| TM high: largest delay from an edge of the detector output DET (at VDD5/2) to the matching TRIG_OBS edge (at VDD18/2), over every DET edge once VDD5 has reached 3 V: the recovery after the ramp and both edges of a 10 ns step from 3 V to 6 V that follows it | 0.1735 | 0.1735 | 2.044 | at most 50 | ns | yes |
-| VDD5 current at 5.5 V, 105 C, fast corner, clamp idle | 0.7039 |  | 0.7039 | at most 2 | uA | yes |
-| VDD5 and VDD18 power at 5 V, typical, clamp idle | 0.02983 | 0.02983 | 0.02983 | at most 5 | uW | yes |
-| model against transistors on the VDD5 peak of the 1 A TLP, model parameters from block simulations at the same corner | 0.005965 | 0.01176 | 0.01605 | at most 5 | % | yes |
+| TM held high: peak clamp channel current during a 0 to 6.0 V ramp over 1 us and the rest of the tm run | 0.003781 | 0.3121 | 5.917 | at most 50 | uA | yes |
+| TM high: largest delay from an edge of the detector output DET (at VDD5/2) to the matching TRIG_OBS edge (at VDD18/2), over every DET edge once VDD5 has reached 3 V: the recovery after the ramp and both edges of a 10 ns step from 3 V to 6 V that follows it | 1.552 | 1.552 | 3.115 | at most 50 | ns | yes |
+| VDD5 current at 5.5 V, 105 C, fast corner, clamp idle | 0.7133 |  | 0.7133 | at most 2 | uA | yes |
+| VDD5 and VDD18 power at 5 V, typical, clamp idle | 0.0344 | 0.0344 | 0.0344 | at most 5 | uW | yes |
+| model against transistors on the VDD5 peak of the 1 A TLP, model parameters from block simulations at the same corner | 0.00605 | 0.007535 | 0.008984 | at most 5 | % | yes |
 | 10 ns step to 5.5 V from 10 ohm: latch set events in the 12 us window, a second one is a re-fire | 1 | 1 | 1 | at most 1 |  | yes |
-| the 10 ohm step with 33 nF on the rail: last instant the clamp channel current exceeds 1 mA | 1.806 | 1.946 | 2.084 | at most 5 | us | yes |
+| the 10 ohm step with 33 nF on the rail: last instant the clamp channel current exceeds 1 mA | 1.868 | 1.995 | 2.123 | at most 5 | us | yes |
 | the 10 ohm step with 33 nF on the rail: latch set events | 1 | 1 | 1 | at most 1 |  | yes |
-| 5.5 V supply limited to 100 mA into 47 nF: last instant the clamp channel current exceeds 1 mA | 2.407 | 2.437 | 2.455 | at most 5 | us | yes |
+| 5.5 V supply limited to 100 mA into 47 nF: last instant the clamp channel current exceeds 1 mA | 2.463 | 2.476 | 2.485 | at most 5 | us | yes |
 | 5.5 V supply limited to 100 mA into 47 nF: latch set events | 1 | 1 | 1 | at most 1 |  | yes |
 | VDD18 and TM up while VDD5 is absent, then a 100 us VDD5 ramp: TRIG_OBS stays low | 3.39e-08 | 3.684e-08 | 5.717e-08 | at most 0.2 | V | yes |
-| VDD5 0 to 5.5 V in 50 ns through 1 ohm, VDD18 up, TM floating on its pad: DIS peak, the disable never rises | 0.1236 | 0.1386 | 0.1489 | at most 0.5 | V | yes |
-| same ramp: the clamp conducts above 100 mA for at least as long as on the specification's step | 1402 | 1443 | 1499 | at least 300 | ns | yes |
-| 2 kV HBM into the unpowered rail, VDD18 floating: DIS peak | 0.1901 | 0.1948 to 0.2056 | 0.2065 | at most 0.5 | V | yes |
-| 1 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1784 | 0.1801 to 0.1844 | 0.1888 | at most 0.5 | V | yes |
-| 1.5 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1842 | 0.1871 | 0.1922 | at most 0.5 | V | yes |
-| 8 kV HBM into the unpowered rail, VDD18 floating, TM floating on its pad: DIS peak | 0.2222 | 0.2256 to 0.2787 | 0.2819 | at most 0.5 | V | yes |
-| same zap: largest VDD5 after 200 ns, which climbs far above 7 V when the clamp is cut mid-zap | 4.463 | 4.583 to 5.308 | 5.436 | at most 7 | V | yes |
-| 8 kV HBM into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.222 | 0.2254 to 0.2784 | 0.2816 | at most 0.5 | V | yes |
-| same zap: largest VDD5 after 200 ns | 4.463 | 4.583 to 5.308 | 5.435 | at most 7 | V | yes |
-| 1 A TLP into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.1782 | 0.18 to 0.1842 | 0.1885 | at most 0.5 | V | yes |
-| same pulse: VDD5 peak, as the specification's TLP row | 3.588 | 3.689 to 4.217 | 4.326 | at most 7 | V | yes |
+| VDD5 0 to 5.5 V in 50 ns through 1 ohm, VDD18 up, TM floating on its pad: DIS peak, the disable never rises | 0.1249 | 0.1399 | 0.1502 | at most 0.5 | V | yes |
+| same ramp: the clamp conducts above 100 mA for at least as long as on the specification's step | 1426 | 1464 | 1517 | at least 300 | ns | yes |
+| 2 kV HBM into the unpowered rail, VDD18 floating: DIS peak | 0.192 | 0.1968 to 0.2071 | 0.208 | at most 0.5 | V | yes |
+| 1 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1799 | 0.1817 to 0.1864 | 0.1907 | at most 0.5 | V | yes |
+| 1.5 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1862 | 0.1888 | 0.1937 | at most 0.5 | V | yes |
+| 8 kV HBM into the unpowered rail, VDD18 floating, TM floating on its pad: DIS peak | 0.224 | 0.2274 to 0.2795 | 0.2823 | at most 0.5 | V | yes |
+| same zap: largest VDD5 after 200 ns, which climbs far above 7 V when the clamp is cut mid-zap | 4.418 | 4.538 to 5.262 | 5.39 | at most 7 | V | yes |
+| 8 kV HBM into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.2238 | 0.2272 to 0.2792 | 0.2821 | at most 0.5 | V | yes |
+| same zap: largest VDD5 after 200 ns | 4.418 | 4.538 to 5.262 | 5.39 | at most 7 | V | yes |
+| 1 A TLP into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.1797 | 0.1815 to 0.1862 | 0.1905 | at most 0.5 | V | yes |
+| same pulse: VDD5 peak, as the specification's TLP row | 3.555 | 3.657 to 4.185 | 4.295 | at most 7 | V | yes |
+| 2 kV HBM between TM and VSS, VDD5 or VDD18 (ref 0, 1, 2), both polarities, supplies unpowered: largest TM - VSS | -1.481e-13 | -1.083e-32 to 6.549 | 6.666 | at most 7 | V | yes |
+| same zaps: least TM - VSS | -1.667 | -1.666 to 8.635e-66 | 6.629e-18 | at least -2.5 | V | yes |
+| same zaps: largest voltage across a gate oxide on TM's side (MS1, MPAD, the secondary and the primary, gate against drain, source and body) | 0.8925 | 0.8925 to 6.542 | 6.659 | at most 7 | V | yes |
+| TM driven from 0 to VDD5 in 10 ns through 1 kohm with VDD18 up, 1 us before the tm bench's ramp and step: peak clamp channel current, so the pad protection never holds TM below the TM branch's threshold | 0.003975 | 0.3197 | 6.022 | at most 50 | uA | yes |
 | R_DET times C_DET of the extracted core, from the DETN step of the model bench: long enough for 300 ns of on-time, short enough that a slow power-up lags well below the set point | 0.6206 | 0.7529 | 0.8974 | at least 0.55 and at most 0.95 | us | yes |
-| latch alone, VDD5 at 2.2 V, DETN swept slowly down: lag VDD5 - DETN at which SET rises | 0.8117 | 0.9768 | 1.132 | at most 1.6 | V | yes |
-| as latch_set_lag_2v2 with VDD5 at 5.5 V | 1.128 | 1.308 | 1.462 | at most 1.6 | V | yes |
-| latch alone, VDD5 at 2.2 V, DETN swept back up: lag at which SET falls, so the latch always resets on a stiff supply | 0.4551 | 0.4551 | 0.4676 | at least 0.4 | V | yes |
-| as latch_reset_lag_2v2 with VDD5 at 5.5 V | 0.9724 | 1.131 | 1.269 | at least 0.4 | V | yes |
-| set lag less reset lag, VDD5 at 2.2 V | 0.3441 | 0.5218 | 0.6741 | at least 0.15 | V | yes |
-| set lag less reset lag, VDD5 at 5.5 V | 0.156 | 0.1768 | 0.1929 | at least 0.15 | V | yes |
-| the qualifier under mismatch: DIS peak on the 50 ns ramp | 0.1219 | 0.1375 to 0.1402 | 0.15 | at most 0.5 | V | yes |
-| INV1 against its replica under mismatch: delay from the replica's output REP to TRIG_OBS in the tm run | -0.05739 | 0.159 to 0.4846 | 3.333 | at most 50 | ns | yes |
+| latch alone, VDD5 at 2.2 V, DETN swept slowly down: lag VDD5 - DETN at which SET rises | 0.8117 | 0.9768 | 1.131 | at most 1.6 | V | yes |
+| as latch_set_lag_2v2 with VDD5 at 5.5 V | 1.129 | 1.309 | 1.462 | at most 1.6 | V | yes |
+| latch alone, VDD5 at 2.2 V, DETN swept back up: lag at which SET falls, so the latch always resets on a stiff supply | 0.4548 | 0.4548 | 0.4672 | at least 0.4 | V | yes |
+| as latch_reset_lag_2v2 with VDD5 at 5.5 V | 0.972 | 1.131 | 1.269 | at least 0.4 | V | yes |
+| set lag less reset lag, VDD5 at 2.2 V | 0.3445 | 0.522 | 0.6736 | at least 0.15 | V | yes |
+| set lag less reset lag, VDD5 at 5.5 V | 0.1567 | 0.1778 | 0.1928 | at least 0.15 | V | yes |
+| the qualifier under mismatch: DIS peak on the 50 ns ramp | 0.1226 | 0.1382 to 0.1413 | 0.1511 | at most 0.5 | V | yes |
+| INV1 against its replica under mismatch: delay from the replica's output REP to TRIG_OBS in the tm run | 0.3416 | 0.3416 to 2.705 | 3.293 | at most 50 | ns | yes |
 | the latch under mismatch: set events on the 10 ohm step | 1 | 1 | 1 | at most 1 |  | yes |
-| the latch under mismatch: release on the 10 ohm step | 1.59 | 1.731 to 1.859 | 2.022 | at most 5 | us | yes |
-| 1 A TLP line (57 V behind 50 ohm, 10 ns rise, 100 ns flat top) switched onto VDD5 held at 5.5 V through 10 ohm: VDD5 after the first 20 ns of the flat top, the clamp never gives up | 3.935 | 4.022 to 4.486 | 4.575 | at most 7 | V | yes |
-| same line: VDD5 on the edge, up to 20 ns into the flat top | 7.898 | 7.995 to 8.004 | 8.004 | at most 7 | V | no |
-| same line: last instant the clamp current exceeds 1 mA, from the line's end | 2.125 | 2.543 to 3.218 | 3.7 | at most 5 | us | yes |
-| TLP line with a 1 us flat top onto VDD5 held at 5.5 V, then a second 100 ns line 2 us after the first ends, at 20 to 114 V open circuit behind 50 ohm (about 0.3 to 2.2 A): VDD5 after the first 20 ns of each flat top | 2.587 | 2.656 to 6.754 | 6.844 | at most 7 | V | yes |
-| same lines at 57 V (1 A): VDD5 on either edge, up to 20 ns into each flat top | 7.898 | 7.995 to 8.004 | 8.004 | at most 7 | V | no |
-| same lines at every amplitude: last instant the clamp current exceeds 1 mA, from the second line's end | 0.6687 | 2.352 to 2.589 | 2.768 | at most 5 | us | yes |
+| the latch under mismatch: release on the 10 ohm step | 1.646 | 1.778 to 1.906 | 2.057 | at most 5 | us | yes |
+| 1 A TLP line (57 V behind 50 ohm, 10 ns rise, 100 ns flat top) switched onto VDD5 held at 5.5 V through 10 ohm: VDD5 after the first 20 ns of the flat top, the clamp never gives up | 3.904 | 3.992 to 4.459 | 4.549 | at most 7 | V | yes |
+| same line: VDD5 on the edge, up to 20 ns into the flat top | 7.61 | 7.61 to 7.79 | 7.925 | at most 7 | V | no |
+| same line: last instant the clamp current exceeds 1 mA, from the line's end | 2.161 | 2.538 to 3.275 | 3.756 | at most 5 | us | yes |
+| TLP line with a 1 us flat top onto VDD5 held at 5.5 V, then a second 100 ns line 2 us after the first ends, at 20 to 114 V open circuit behind 50 ohm (about 0.3 to 2.2 A): VDD5 after the first 20 ns of each flat top | 2.571 | 2.64 to 6.701 | 6.791 | at most 7 | V | yes |
+| same lines at 57 V (1 A): VDD5 on either edge, up to 20 ns into each flat top | 7.703 | 7.79 to 8.062 | 8.085 | at most 7 | V | no |
+| same lines at every amplitude: last instant the clamp current exceeds 1 mA, from the second line's end | 0.7321 | 2.369 to 2.577 | 2.822 | at most 5 | us | yes |
 | 1.0 V step with a 2 ns edge on a 5.5 V rail through 1 ohm: latch decisions, since a false set holds amperes on a stiff supply | 0 | 0 | 0 | at most 0 |  | yes |
-| hold timer and driver alone, started by a decision of 0.5 to 5 ns on a rail that rises from 4.5 or 5.5 V to 7 V and collapses to 3 V or 1 V: SD rising to HON falling, which must outlast a 1 us line | 1.491 | 1.794 to 2.635 | 3.103 | at least 1.25 | us | yes |
-| 5.5 V supply held to 3 mA or 10 mA by a 5 V PMOS current mirror, into 1 nF: last instant the clamp current exceeds 1 mA, from the supply's start | 2.888 | 3.142 to 3.177 | 3.342 | at most 5 | us | yes |
+| hold timer and driver alone, started by a decision of 0.5 to 5 ns on a rail that rises from 4.5 or 5.5 V to 7 V and collapses to 3 V or 1 V: SD rising to HON falling, which must outlast a 1 us line | 1.49 | 1.794 to 2.635 | 3.102 | at least 1.25 | us | yes |
+| 5.5 V supply held to 3 mA or 10 mA by a 5 V PMOS current mirror, into 1 nF: last instant the clamp current exceeds 1 mA, from the supply's start | 2.937 | 3.19 to 3.333 | 3.478 | at most 5 | us | yes |
 | same current-limited supplies: latch decisions | 1 | 1 | 1 | at most 1 |  | yes |
-| same supply held to 2 mA, below the weakest supply the release row covers | 2.746 | 2.746 | 3.188 | at most 5 | us | yes (stretch, not judged) |
-| INV1 and its replica on one DETN sweep at 5.5 V: difference of their trip lags, so that TRIG_OBS reports the threshold the latch uses | 0.01072 | 0.01971 to 0.04548 | 0.05154 | at most 0.15 | V | yes |
+| same supply held to 2 mA, below the weakest supply the release row covers | 2.763 | 2.763 | 3.182 | at most 5 | us | yes (stretch, not judged) |
+| same supply held to 20 mA, above the 10 V/us climb that the bypass follows | 2.79 | 5.661 | 20 | at most 5 | us | no (stretch, not judged) |
+| INV1 and its replica on one DETN sweep at 5.5 V: difference of their trip lags, so that TRIG_OBS reports the threshold the latch uses | 0.01034 | 0.01971 to 0.04525 | 0.05171 | at most 0.15 | V | yes |
 
 <!-- end of results -->
 
