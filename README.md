@@ -424,7 +424,8 @@ KLayout module.
 ## Running
 
 `.ci/run` on a clean clone took 44 minutes on 8 cores on this revision, over
-the 30 minutes aimed at; the IP's configuration alone takes about 35 of them,
+the 30 minutes aimed at; the IP's configuration alone takes about 38 of them (its rows 26, its four
+planted faults 13),
 since its drawn arrays simulate 336 finger devices where the schematic had 42
 units.
 
