@@ -57,8 +57,8 @@ $(BUILD)/spice/trigger_core_wired.spice: spice/trigger_core.spice spice/trigger_
 
 # ARRAY NETLISTS
 # The LVS view puts every unit on the ports and leaves out the estimated
-# feeds, buses and gate line, with the include that brings them in; the
-# wired view keeps them.
+# feeds, buses and gate line; the wired view keeps them for core_delay, where
+# the array stays schematic.
 $(BUILD)/spice/clamp_array.spice: spice/clamp_array.spice $(BUILD)/xschem/clamp_unit.spice
 	@mkdir -p $(@D)
 	cat $(BUILD)/xschem/clamp_unit.spice >$@

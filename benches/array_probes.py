@@ -82,7 +82,7 @@ def vector(instance, name, part):
 
 
 def parts(sums):
-    return sorted({part.lstrip("-") for totals in sums.values() for part in totals})
+    return sorted({part for totals in sums.values() for part in totals})
 
 
 def saves(subckt, names):
@@ -97,8 +97,7 @@ def sum_lines(subckt, names):
         lines.append(f"let {total} = 0 * time")
         for name in names:
             for part in terms:
-                sign = "-" if part.startswith("-") else "+"
-                lines.append(f"let {total} = {total} {sign} {vector(instance, name, part.lstrip('-'))}")
+                lines.append(f"let {total} = {total} + {vector(instance, name, part)}")
     for name in names:
         lines.append("unlet " + " ".join(vector(instance, name, part) for part in parts(sums)))
     return lines

@@ -5,8 +5,8 @@
 .include $ROOT/spice/tm_protect.spice
 .include $ROOT/spice/array_buses.spice
 
-* every current of every drawn array device, summed after the run by
-* build/array_sums.sp
+* channel and substrate currents of every drawn array device, summed after
+* the run by build/array_sums.sp
 .include $ROOT/build/clamp_channel.inc
 
 xdut VDD5 0 VDD18 TM TRIG_OBS vdd5_clamp
