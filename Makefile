@@ -169,7 +169,7 @@ tm-early: setup netlists layout
 # The configuration lies outside signoff/, so CI leaves these runs out. A
 # failed run fails the target once all the others have finished.
 CROSSING_CORNERS := ss_cold_rc_low ff_hot_4v5_rc_high tt_rc_high tt_rc_low
-CROSSING_BENCHES := hbm tlp glitch step tm fast_ramp obs_unpowered idle
+CROSSING_BENCHES := hbm tlp glitch step tm fast_ramp obs_unpowered idle power_cycle
 
 crossings: setup netlists
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \

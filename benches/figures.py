@@ -542,6 +542,25 @@ def powered_zap(data):
     return figures
 
 
+def power_cycle(data):
+    """Figures of the ramp back, which starts at the supply's last instant at 0 V after a power-down."""
+    supply = vector(data, "v(supply)")
+    powered = np.nonzero(supply >= 0.99 * supply.max())[0]
+    off = np.nonzero(supply <= 0.0)[0]
+    if powered.size == 0 or off.size == 0 or off[-1] < powered[0] or powered[-1] < off[-1]:
+        raise MeasureError("the supply is not powered, taken to 0 V and powered again")
+    start = off[-1]
+    down = powered[0] + np.argmax(supply[powered[0]:] < 0.99 * supply.max())
+    channel = channel_current(data)
+    plate = probe(data, ["v(xdut.xcore.xtimer_ts)", "v(xdut.xcore.xtimer.ts)"])
+    return {
+        "clamp_peak_ua": float(np.max(channel[start:])) * 1e6,
+        "first_peak_ua": float(np.max(channel[:down])) * 1e6,
+        "ts_start_v": float(plate[start]),
+        "hon_peak_v": float(np.max(vector(data, "v(xdut.xcore.hon)")[start:])),
+    }
+
+
 def first_decision(data):
     """Instant of the first decision that latch_sets counts, None if there is none."""
     time = vector(data, "time")
@@ -717,6 +736,7 @@ BENCHES = {
     "powered_zap": powered_zap,
     "powered_zap_long": powered_zap,
     "weak_supply": weak_supply,
+    "power_cycle": power_cycle,
     "decision": decision,
     "hold": hold,
     "replica": replica,

@@ -47,9 +47,13 @@ Running
 
 The corners and benches are in crossings/vdd5_clamp_crossings.toml, which is
 kept outside signoff/ so that CI leaves it out. ``make crossings`` runs hbm,
-tlp, glitch, step, tm, fast_ramp, obs_unpowered and idle at every crossing
-with ``signoff sim``, four runs at a time, each in its own folder
-(build/crossings/BENCH/CORNER). The target fails if any run fails.
+tlp, glitch, step, tm, fast_ramp, obs_unpowered, idle and power_cycle at
+every crossing with ``signoff sim``, four runs at a time, each in its own
+folder (build/crossings/BENCH/CORNER). The target fails if any run fails.
+The configuration runs the drawn blocks extracted, as the IP's own does,
+since the benches sum the currents of the extracted array devices; the
+table below was made on the schematic of an earlier revision and has not
+been run again.
 
 The hbm and tlp benches zap an unpowered rail, and step, glitch and fast_ramp
 take VDD5 to 5.5 V at every corner. The corner's VDD5 therefore reaches only
@@ -220,3 +224,15 @@ stays far under 50 ns. We have not looked into the cause of the spread.
 
 These runs are of the schematic with the 0.42/1.3 um keeper and CDIS. The
 crossings were not run on the extracted core.
+
+Power cycle
+-----------
+
+power_cycle powers the IP up, takes VDD5 to 0 for 100 us or 1 ms and ramps
+it back over 20 us (note on the power cycle). It ran at every crossing with
+the drawn blocks extracted (``signoff sim crossings/vdd5_clamp_crossings.toml
+power_cycle --corner CORNER --at off_us=100,1000``). At ff_hot_4v5_rc_high,
+where SD follows the rail early in the power-up, the ramp back peaks at
+0.70 uA after either off time, the first power-up's own figure, against the
+100 uA of the row. The previous hold timer drew 205 mA there after 100 us
+off and 175 mA after 1 ms.

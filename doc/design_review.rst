@@ -381,6 +381,12 @@ marked.
      - powered_zap_edge and powered_zap_long_edge carry their three recorded
        attempts as out_of_reach records and stay pending.
      - Printed unmet with their best figure.
+   * - V6
+     - Ramp after a power cycle, 105 C: the charged CT let SD's early rise
+       set the timer, 91 to 205 mA.
+     - serious
+     - MST's set enabled through MQT, gated by CT's plate.
+     - Row power_cycle_current (note on the power cycle).
 
 The review of the change added W2 (the gate must not move before the
 decision, or a 0.5 A line never starts the hold) and W4 (the weak-supply
@@ -490,8 +496,9 @@ Corners and mismatch
 --------------------
 
 The crossings of the specification's ranges are recorded in the note on
-corner crossings (``make crossings``, schematic), run on the previous
-revision. No figure missed there; they were not run again on this one.
+corner crossings (``make crossings``, schematic), run on an earlier
+revision. No figure missed there; on this revision only power_cycle was
+run at the crossings, with the drawn blocks extracted.
 
 Mismatch runs 30 fixed-seed samples at tt, ss_cold and ff_hot where matching
 matters, on the extracted core (block benches on the schematic leaf cells):

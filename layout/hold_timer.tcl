@@ -13,7 +13,7 @@ set mim 29.0
 set res_x 17.75
 set res_y 19.04
 set mim_left 1.4                 ;# 1.34 um or more from C_DET in the cell to its left (capm.11)
-set mim_top 42.7                 ;# plates 1.1 um or more inside the top edge
+set mim_top 36.1                 ;# below the strip, so metal3 is free over it
 
 set nmos_bottom 37.54            ;# strip NMOS taps 0.27 um above the RT ring
 set pmos_top 40.6
@@ -41,6 +41,7 @@ set spine_x 39.6                 ;# VSS on metal1 under the HON line
 set sd_down_x 23.3               ;# SD down between MRP2 and MST
 set sd_across_y 24.18            ;# clear of the TS pad cut above
 set sd_column_x 38.9             ;# SD on metal4 right of the column
+set riser_x 35.35                ;# RQ up to the VDD5 rail right of MIP
 
 # HELPERS
 
@@ -239,20 +240,74 @@ stack $trunk_x $ts_y {via2 via3}
 # STRIP
 
 # MSN and MSP make sd0 from HOLD, MRN1 and MRP1 make sdb, MRN2 and MRP2
-# make SD, MST pulls QB down to kk, and MIN and MIP make HON.
+# make SD, MST and MEN pull QB down to kk, and MIN and MIP make HON. MQT
+# pulls EN up.
 lassign [pair 1.6 1 5.345 2 2] hold_x hold_y sd0_drains
 lassign [pair 9.09 2 12.44 1] sd0_x sd0_y sdb_drains
 lassign [pair 15.79 2 20.325 2 4] sdb_x sdb_y sd_drains
-set mst_x 24.86
+
+# MST and MEN are the two fingers of one NMOS, on strips kk, their
+# junction and QB, with a gate contact each: EN on the left, SD on the
+# right.
+set mst_x 25.255
 set ntop [expr {$nmos_bottom + 2}]
-nmos 2 $mst_x $nmos_bottom
+set pbottom [expr {$pmos_top - 2}]
+set gate_y [expr {$pbottom - 0.32}]
+nmos 2 $mst_x $nmos_bottom 2
 ring_tie $mst_x
-set mst_kk [strip $mst_x -1]
+set mst_kk [expr {$mst_x - $pitch}]
+set mst_qb [expr {$mst_x + $pitch}]
 column $mst_kk $nmos_bottom $ntop
-set sd_y [gate_cut $mst_x [expr {$mst_x - 0.85}] $ntop]
-set mst_qb [strip $mst_x 1]
 column $mst_qb $nmos_bottom $ntop
-lassign [pair 27.68 1 31.03 2] qb_x_in qb_y_in hon_drains
+set sd_y [expr {$ntop + 0.275}]
+set mst_gate [expr {$mst_x + $pitch / 2}]
+rect m1 [expr {$mst_gate - 0.23}] [expr {$sd_y - 0.115}] [expr {$mst_gate + 0.23}] [expr {$sd_y + 0.28}]
+via via1 [expr {$mst_gate - 0.13}] [expr {$sd_y - 0.03}] [expr {$mst_gate + 0.13}] [expr {$sd_y + 0.23}]
+set men_gate [expr {$mst_x - $pitch / 2}]
+set en_y [expr {$sd_y + 0.6}]
+rect m1 [expr {$men_gate - 0.23}] [expr {$sd_y - 0.115}] [expr {$men_gate + 0.23}] [expr {$en_y + 0.18}]
+via via1 [expr {$men_gate - 0.13}] [expr {$en_y - 0.13}] [expr {$men_gate + 0.13}] [expr {$en_y + 0.13}]
+
+# HON STAGE
+# MIP and MQT are the two fingers of one PMOS, on strips HON, VDD5 and EN,
+# with a gate contact each: QB and TS.
+set xq 28.47
+set xc 32.215
+set qtop [expr {$nmos_bottom + 1}]
+nmos 1 $xq $nmos_bottom
+pmos 2 $xc $pmos_top 2
+ring_tie $xq
+vss_drop [strip $xq -1] $nmos_bottom $qtop
+set hon_out [strip $xq 1]
+column $hon_out $nmos_bottom $qtop
+set hon_p [expr {$xc - $pitch}]
+set en_p [expr {$xc + $pitch}]
+column $hon_p $pbottom $pmos_top
+vdd_rise $xc $pbottom
+column $en_p $pbottom $pmos_top
+rect m2 [expr {$hon_out - 0.18}] [expr {$qtop - 0.35}] [expr {$hon_p + 0.18}] [expr {$pbottom + 0.4}]
+
+# QB onto MIN and MIP
+set qb_x_in [expr {$xq - 0.85}]
+set qb_y_in [gate_cut $xq $qb_x_in $qtop]
+set jog [expr {($xq + 1.21 + $xc - $pitch / 2 - 1.54) / 2}]
+rect m1 $xq [expr {$qtop + 0.16}] [expr {$jog + 0.15}] [expr {$qtop + 0.39}]
+rect m1 [expr {$jog - 0.15}] [expr {$gate_y - 0.115}] [expr {$jog + 0.15}] [expr {$qtop + 0.39}]
+rect m1 [expr {$jog - 0.15}] [expr {$gate_y - 0.115}] [expr {$xc - $pitch / 2 + 0.23}] [expr {$gate_y + 0.115}]
+
+# MQT's gate down to metal4 and over to the TS trunk, the cut below the
+# gate contact and clear of the drain columns
+set x [expr {$xc + $pitch / 2}]
+set cut_y [expr {$gate_y - 0.38}]
+rect m1 [expr {$x - 0.23}] [expr {$cut_y - 0.18}] [expr {$x + 0.23}] [expr {$gate_y + 0.115}]
+via via1 [expr {$x - 0.13}] [expr {$cut_y - 0.13}] [expr {$x + 0.13}] [expr {$cut_y + 0.13}]
+stack $x $cut_y {via2 via3}
+hwire m4 $x $trunk_x $cut_y 0.25
+
+# EN from MQT over to MEN on metal3
+stack $en_p $en_y via2
+stack $men_gate $en_y via2
+hwire m3 $men_gate $en_p $en_y
 
 # HOLD stub
 stub $hold_x $hold_y
@@ -266,7 +321,7 @@ vwire m2 $drain $sdb_y [expr {$pmos_top - 0.6}] 0.18
 hwire m2 $drain $sdb_x $sdb_y
 
 # SD over to MST, its stub, and down and across to the column on metal4
-hwire m2 [lindex $sd_drains 0] [expr {$mst_x - 0.85}] $sd_y
+hwire m2 [lindex $sd_drains 0] $mst_gate $sd_y
 set sd_stub [lindex $sd_drains end]
 stub $sd_stub [expr {$pmos_top - 0.8}]
 vwire m2 $sd_down_x $sd_across_y $sd_y
@@ -288,9 +343,8 @@ stack $kk_x $kk_y via1
 hwire m2 $kk_x [strip $column_x 1] $kk_y
 
 # HON stub, and down and across to the column on metal4
-set hon_stub [lindex $hon_drains 0]
+set hon_stub $hon_p
 stub $hon_stub [expr {$pmos_top - 1.0}]
-set hon_out [strip 27.68 1]
 vwire m2 $hon_out $hon_y [expr {$nmos_bottom + 0.3}]
 hwire m2 $hon_out $hop_x $hon_y
 stack $hop_x $hon_y {via2 via3}
@@ -299,7 +353,8 @@ stack $hon_x $hon_y {via2 via3}
 
 # RQ to the VDD5 rail
 pad_cut $pad_near $vdd_y
-vdd_riser $pad_near $vdd_y
+hwire m2 $pad_near $riser_x $vdd_y
+vdd_riser $riser_x $vdd_y
 
 # COLUMN
 

@@ -449,6 +449,62 @@ def test_weak_supply_release_and_sets():
     assert result["sets"] == 1
 
 
+
+# POWER CYCLE
+
+def power_cycle_run(first_ua, back_ua, off_us=100):
+    """The deck's supply with a current bump in the first ramp, one in the
+    power-down that neither window may count, and one in the ramp back."""
+    back = 46 + off_us
+    time = np.linspace(0, (back + 25) * 1e-6, 20001)
+    supply = np.interp(time * 1e6, [0, 20, 45, 46, back, back + 20, back + 25], [0, 5.5, 5.5, 0, 0, 5.5, 5.5])
+    current = (pulse(time, 10e-6, 11e-6, first_ua * 1e-6) + pulse(time, 46.5e-6, 47e-6, 500e-6)
+               + pulse(time, (back + 4) * 1e-6, (back + 5) * 1e-6, back_ua * 1e-6))
+    plate = np.where(time * 1e6 < back, 4.4, 1.0)
+    hon = pulse(time, (back + 4) * 1e-6, (back + 5) * 1e-6, 1.2)
+    return {"time": time, "v(supply)": supply, "v(xdut.xcore.xtimer_ts)": plate,
+            "v(xdut.xcore.hon)": hon} | units(current)
+
+
+@pytest.mark.parametrize("first, back", [(0.5, 2000.0), (30.0, 3.0)])
+def test_power_cycle_windows_in_either_order(first, back):
+    result = figures.power_cycle(power_cycle_run(first, back))
+    assert result["clamp_peak_ua"] == pytest.approx(back)
+    assert result["first_peak_ua"] == pytest.approx(first)
+    assert result["ts_start_v"] == pytest.approx(4.4)
+    assert result["hon_peak_v"] == pytest.approx(1.2)
+
+
+def test_power_cycle_finds_the_ramp_back_after_a_long_off_time():
+    result = figures.power_cycle(power_cycle_run(0.5, 7.0, off_us=1000))
+    assert result["clamp_peak_ua"] == pytest.approx(7.0)
+
+
+def test_power_cycle_reads_the_schematic_plate():
+    data = power_cycle_run(0.5, 7.0)
+    data["v(xdut.xcore.xtimer.ts)"] = data.pop("v(xdut.xcore.xtimer_ts)")
+    assert figures.power_cycle(data)["ts_start_v"] == pytest.approx(4.4)
+
+
+def test_power_cycle_needs_a_power_down_and_a_ramp_back():
+    data = power_cycle_run(0.5, 7.0)
+    time = data["time"]
+    data["v(supply)"] = np.interp(time * 1e6, [0, 20, 200], [0, 5.5, 5.5])
+    with pytest.raises(MeasureError):
+        figures.power_cycle(data)
+    data = power_cycle_run(0.5, 7.0)
+    keep = data["time"] < 150e-6
+    with pytest.raises(MeasureError):
+        figures.power_cycle({name: values[keep] for name, values in data.items()})
+
+
+@pytest.mark.parametrize("name", ["v(supply)", "v(xdut.xcore.xtimer_ts)", "v(xdut.xcore.hon)", "array_channel"])
+def test_power_cycle_fails_without_a_vector(name):
+    data = power_cycle_run(0.5, 7.0)
+    del data[name]
+    with pytest.raises(MeasureError):
+        figures.power_cycle(data)
+
 def test_decision_lag_and_time():
     time = np.linspace(0, 10e-9, 10001)
     vdd5 = 5.5 + 0.9e9 * time

@@ -28,8 +28,13 @@ the timer starts, and a partial level left by a glitch that does
 not set the latch does neither} 60 -760 0 0 0.2 0.2 {}
 T {MST W 2: SD sets the latch within 0.2 ns, so a decision of
 0.5 ns starts a full hold however short SD is. MST returns
-through MKT, so the timer starts only with CT charged: the
-SD that follows VDD5 early in every power-up starts nothing} 290 -150 0 0 0.2 0.2 {}
+through MKT, so the timer starts only with CT charged} 290 -150 0 0 0.2 0.2 {}
+T {MQT W 2: EN follows VDD5 while the rail is a PMOS threshold above
+CT's plate TS, as it is whenever the rail is powered. MEN W 2 passes
+MST's set only then. CT keeps its charge through a power-down, and early
+in every power-up SD follows VDD5 near 0.8 V, where MQT is off and EN
+is low, so that SD starts no hold. EN is ready before any decision, so
+MST sets the latch as fast as before} 720 -600 0 0 0.2 0.2 {}
 T {MKN, MKT W 2: keep QB low while the timer runs and CT
 is above about an NMOS threshold. The latch (SET and SD
 into DRV1) holds the clamp past the timer's end if it is
@@ -408,6 +413,20 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 350 -150 0 0 {name=MEN
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 550 -250 0 0 {name=MKN
 W=1
 L=0.5
@@ -499,7 +518,7 @@ C {lab_pin.sym} 220 -220 0 1 {name=p76 lab=VSS}
 C {lab_pin.sym} 180 -250 0 0 {name=p77 lab=sdb}
 C {lab_pin.sym} 220 -250 0 1 {name=p78 lab=VSS}
 C {lab_pin.sym} 370 -280 0 1 {name=p79 lab=QB}
-C {lab_pin.sym} 370 -220 0 1 {name=p80 lab=kk}
+C {lab_pin.sym} 370 -220 0 1 {name=p80 lab=mq}
 C {lab_pin.sym} 330 -250 0 0 {name=p81 lab=SD}
 C {lab_pin.sym} 370 -250 0 1 {name=p82 lab=VSS}
 C {lab_pin.sym} 570 -280 0 1 {name=p83 lab=QB}
@@ -732,3 +751,25 @@ C {lab_pin.sym} 1170 -280 0 1 {name=p325 lab=honb}
 C {lab_pin.sym} 1170 -220 0 1 {name=p326 lab=VSS}
 C {lab_pin.sym} 1130 -250 0 0 {name=p327 lab=SD}
 C {lab_pin.sym} 1170 -250 0 1 {name=p328 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 650 -520 0 0 {name=MQT
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 670 -550 0 1 {name=p337 lab=VDD5}
+C {lab_pin.sym} 670 -490 0 1 {name=p338 lab=EN}
+C {lab_pin.sym} 630 -520 0 0 {name=p339 lab=TS}
+C {lab_pin.sym} 670 -520 0 1 {name=p340 lab=VDD5}
+C {lab_pin.sym} 370 -180 0 1 {name=p341 lab=mq}
+C {lab_pin.sym} 370 -120 0 1 {name=p342 lab=kk}
+C {lab_pin.sym} 330 -150 0 0 {name=p343 lab=EN}
+C {lab_pin.sym} 370 -150 0 1 {name=p344 lab=VSS}

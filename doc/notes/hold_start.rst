@@ -39,8 +39,9 @@ Fix
   and sets the timer. The gate therefore moves exactly when the timer
   starts, and a partial level left by a glitch that does not set the latch
   does neither. MST returns through MKT, so the timer starts only with CT
-  charged, and the SD that follows VDD5 early in every power-up starts
-  nothing.
+  charged. That kept the SD that follows VDD5 early in a first power-up
+  from starting the hold, but not a power-up after a power cycle, which
+  finds CT still charged (note on the power cycle: MST's set now also needs EN from MQT).
 - MPC is gated by HON NOR SD (MBP, MBS, MBN, MBT), and MTD1 empties CT into
   TD while QB rises and HON is still high, so the end of the hold cannot
   stop half way, and CT is charged again only once the latch has reset.

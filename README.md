@@ -47,8 +47,8 @@ When the latch decides, INV2 pulls HOLD down and SD rises. SD comes from
 HOLD through three inversions in the hold timer, the middle one tripping
 near a third of VDD5, so it is a clean logic level. SD enables DRV1's
 pull-down, so the gate moves only once the latch has decided, and the same
-SD sets the hold timer's own latch, so the timer starts whenever the gate
-moves. While the rail is powered, the follower MPC keeps CT (29 x 29 um MIM)
+SD sets the hold timer's own latch, so the timer starts whenever the
+gate moves on a powered rail. While the rail is powered, the follower MPC keeps CT (29 x 29 um MIM)
 charged to about VDD5 less a threshold. Once set, the timer's latch turns
 MPC off, lets CT down through RT (about 770 kohm), and keeps itself set
 while CT is above about an NMOS threshold, so HON holds the driver on for
@@ -57,11 +57,17 @@ powered rail pulls VDD5 under the old DETN as soon as the clamp conducts,
 which resets the latch, so the clamp is then held by HON alone. If the
 latch is still set when the timer ends, SET and SD keep the driver on, so
 the clamp holds for the longer of the two. The timer is set through CT's
-own sense device, so it starts only with CT charged: on an unpowered rail
-and during a power-up CT holds no charge and the clamp is held by the
-latch, as a zap there keeps the lag high. RQ, a resistor, ends the hold and
-gives the power-up state, because it still acts on a rail of 1 V where
-every PMOS is off at -40 C. MTD1 empties CT as the hold ends, and MPC is
+own sense device, so it starts only with CT charged, and MST's set runs
+through MEN, whose gate EN is pulled up from VDD5 by MQT, gated by CT's
+plate, so it starts only while the rail is a PMOS threshold above CT. That
+holds whenever the rail is powered, since MPC keeps CT a threshold below
+it, and EN is then up before any decision. CT keeps its charge while VDD5
+is down, and early in every power-up SD follows VDD5 near 0.8 V, where MQT
+is off and EN low, so a ramp after a power cycle starts no hold (note on
+the power cycle). On an unpowered rail and during a power-up the clamp is
+therefore held by the latch alone, as a zap there keeps the lag high.
+RQ, a resistor, ends the hold and gives the power-up state, because it
+still acts on a rail of 1 V where every PMOS is off at -40 C. MTD1 empties CT as the hold ends, and MPC is
 gated by HON NOR SD, so the end cannot stop half way and the timer is
 armed again only once the latch has reset.
 
@@ -83,8 +89,8 @@ limited to a few milliamperes is released within 5 us.
 
 The plot shows the latch (SET) holding the clamp through a 2 kV HBM zap and
 through a 10 ns power-up step, then releasing about 0.3 us after SET has
-fallen; on a rail that starts unpowered CT holds no charge, so the hold
-timer does not act (extracted core, tt, drawn by `make plots` from
+fallen; both runs start from an unpowered rail, where the hold timer does
+not start (extracted core, tt, drawn by `make plots` from
 doc/plot_curves.py).
 
 The trigger core is drawn in Magic by layout/trigger_core.tcl as two rows
@@ -98,7 +104,8 @@ observe are drawn by one procedure and sit side by side. Every resistor is
 folded into a group of 29 or 43.5 um segments with a dummy at each end
 (R_DET with RBY in one group of sixteen, RT with RQ in one group of
 forty-one), and the MIM plates C_DET, CT, CG and CB lie over resistors or
-devices, with only metal1 and metal2 under it. Every NMOS has a p+ ring
+devices, with only metal1 and metal2 under it. CT covers RT and RQ alone,
+so that the hold timer's EN can cross its device strip on metal3. Every NMOS has a p+ ring
 to VSS and every PMOS an n+ ring to its well's supply. The core measures
 129.8 x 92.3 um (11983 um2), as `signoff run signoff/trigger_core.toml` prints it, against
 a budget of 12000 um2 that the configuration holds as a goal. Its cells
@@ -251,9 +258,10 @@ and 2.2 V is 0.81 V against the budget's floor of 0.9 V. It follows INV1's
 PMOS threshold, and the glitch rows under mismatch at every corner are its
 test (doc/notes/latch_hysteresis.rst). The hysteresis at ff_hot and 5.5 V
 (0.157 V) and the trigger delay at ss_cold and 105 C (0.88 ns) are met with
-little margin. The crossings of the specification's ranges (`make
-crossings`, schematic) are in doc/crossings.rst; they were not run again on
-this revision.
+little margin. The crossings of the specification's ranges are in
+doc/crossings.rst: their table was made on the schematic of an earlier
+revision, and on this one only power_cycle was run there, with the drawn
+blocks extracted.
 
 ### TM pad
 
@@ -380,15 +388,16 @@ doc/datasheet.md.
 
 The IP has no clocked logic, so the check's logic items (a bench around the
 model, the reset test in Icarus, the OpenROAD flow and a logic fault) do not
-apply. Five planted faults are caught: a hold branch gated by DET instead
+apply. Six planted faults are caught: a hold branch gated by DET instead
 of DIS (fails fast_ramp_dis), C_DET drawn at half its area (moves the
 model's tau to 0.31 to 0.45 us and fails detector_tau), the detector bypass
 enabled without the set flag, its HON and GSB devices tied to VSS as the
 first cut had it (the bypass then shorts R_DET whenever the latch is unset,
 tau 0.12 us at tt, fails detector_tau), the first hold timer, whose CT
 charges only while SD is high (11.2 V in the flat top of a 40 V line at ff
-and -40 C, fails powered_zap_long_late), and a missing via on R_DET's feed
-(fails LVS in signoff/trigger_core.toml). The hold block bench does not
+and -40 C, fails powered_zap_long_late), MEN's gate tied to VDD5, so that
+the timer's set ignores CT (fails power_cycle_current), and a missing via on R_DET's feed (fails LVS in
+signoff/trigger_core.toml). The hold block bench does not
 catch the first timer: its full-swing decisions charge that timer's CT
 within 0.5 ns through the 30 um follower, and only the decision that the
 whole IP cuts short shows the fault. With RBY in the bypass, the long zap

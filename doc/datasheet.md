@@ -194,9 +194,8 @@ corner, at the corner's own temperature).
 
 2 kV HBM and the 10 ohm power-up step at tt, extracted core (`make plots`).
 The latch holds the clamp through the zap. On the step the latch resets
-about 1.3 us after the step, and the clamp is let go by about 1.6 us. The
-hold timer does not act on an unpowered rail, where its capacitor holds no
-charge.
+about 1.3 us after the step, and the clamp is let go by about 1.6 us. Both
+runs start from an unpowered rail, where the hold timer does not start.
 
 ![TLP I-V](plots/tlp_ladder.png)
 
@@ -243,7 +242,11 @@ ramp from 0 to 5.5 V in 10 us or longer leaves the clamp off at every corner
 (7 uA or less on the 20 us ramp). Ramps of 6 us or less can set the latch
 near 1 to 1.7 V of VDD5, and the clamp then draws up to 1.3 A from a stiff
 supply for about 1.5 us before it releases, once per ramp (false-triggering
-runs, previous revision).
+runs, previous revision). A power-down does not change this: the hold
+timer's capacitor keeps its charge for milliseconds while VDD5 is at 0, but
+the timer can be started only while VDD5 is above that charge, so the 20 us
+ramp after 100 us or 1 ms at 0 V draws what a first power-up draws (row
+power_cycle_current, every corner and both temperature ends).
 
 **TM and TRIG_OBS.** To test the supply at overstress, hold TM at VDD5 with
 VDD18 up before VDD5 rises. The clamp then stays off (at most 6 uA on a
