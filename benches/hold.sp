@@ -30,6 +30,11 @@ xarray vdd5 0 gate clamp_array
 
 .save v(vdd5) v(sd) v(hon) v(gate) v(xtimer.ts)
 
+* Gear integration: under the trapezoidal rule the timer's EN, a node of a
+* few femtofarads with no wire load in this deck, rang on the 2 ns rail step
+* at ff and 105 C until the time step collapsed.
+.options method=gear
+
 .control
 set num_threads=1
 set filetype=ascii

@@ -110,14 +110,45 @@ and EN runs there from MQT to MEN. MQT's gate reaches the TS trunk on
 metal4, and RQ's riser to VDD5 moved to the right of MIP. The trigger core
 passes DRC and LVS at 129 devices (127 before) and keeps its 11983 um2.
 
+Hold bench under the trapezoidal rule
+-------------------------------------
+
+With MQT in the schematic the hold bench stopped advancing at ff_hot and
+105 C with a 5.5 V idle supply and a 0.5 ns decision (both floors): two
+runs went on for more than 20 minutes in the sign-off run, where the same
+deck finishes in 10 s. EN is a node of a few femtofarads in the leaf
+netlist, with no wire load there, and under the trapezoidal rule it rang
+on the 2 ns rail step until the time step collapsed (MQT at W 1.9 or with
+20 fF on EN ran through, at W 1.5, 2 and 3 it did not). The bench now uses
+Gear integration, which gives the same holds (1.49, 2.08 and 1.80 us at
+ff_hot, ss_cold and tt, least of 32 cases each) and ends both runs in
+about 10 s. The IP's benches, where EN carries its extracted wiring, run
+with the trapezoidal rule as before.
+
 Runs
 ----
 
-- power_cycle after the fix, drawn blocks extracted: the ramp back peaks
-  at the ramp row's own figure at every corner, temperature end and off
-  time (the README gives the row).
-- The crossing ff_hot_4v5_rc_high (crossings configuration, drawn blocks
-  extracted): the first power-up's figure after 100 us and 1 ms off.
+Every run below is ``signoff sim`` with the drawn blocks extracted, on the
+final circuit, unless marked.
+
+- power_cycle at every corner and both temperature ends, 100 us and 1 ms
+  off: the ramp back peaks at the first power-up's own figure, 1.0e-05 and
+  0.319 uA (tt, -40 and 105 C), 3.2e-06 and 0.150 uA (ss_cold) and 3.4e-05
+  and 0.686 uA (ff_hot).
+- Beside the row: ff_hot and 105 C after 2, 5, 20 and 50 us off, 0.686 uA
+  each; tt and 105 C with the power-down over 10 and 100 us, 0.319 uA; tt
+  and 105 C after 10 ms off, with TS down to 1.53 V at the ramp, 0.319 uA.
+- The crossings (crossings configuration), 100 us and 1 ms off:
+  0.698 uA at ff_hot_4v5_rc_high, 3.1e-06 uA at ss_cold_rc_low and
+  0.0043 uA at tt_rc_high and tt_rc_low, each the first power-up's figure.
+- powered_zap_long at every corner, both temperature ends and 20 to 114 V:
+  late peaks of at most 6.70 V (tt), 6.79 V (ss_cold) and 6.61 V (ff_hot),
+  release within 2.83 us, as before the change.
+- hold (schematic leaf cells): 1.80 us at tt and 2.08 us at ss_cold, the
+  least over its 32 cases, as before.
+- signoff/trigger_core.toml: SIGNOFF PASS (DRC, LVS, trigger_delay).
+- The planted fault men_gate_on_vdd5 in a patched copy: 142 mA on the ramp
+  after 100 us off at tt and 105 C.
 - SD's window on the ramp back was read from the raw files of the runs on
   the previous hold timer: VDD5 from 0.65 to 1.01 V at 105 C, never at
   -40 C.
