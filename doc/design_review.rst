@@ -354,7 +354,7 @@ marked.
        and devices.
      - trigger_core.area_um2 of ``signoff run signoff/trigger_core.toml``,
        11983 um2 under a goal of 12000 um2 (129.8 x 92.3 um; README, with
-       each cell's area). trigger_delay worst 0.888 ns at ss_cold and
+       each cell's area). trigger_delay worst 0.881 ns at ss_cold and
        105 C.
    * - V3
      - After a powered zap the hold crowbars VDD5 near 2 V for 1 to 2 us,

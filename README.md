@@ -201,7 +201,7 @@ the channel current that the specification states.
 | glitch_latch (30 samples) | 0 | 0 | 0 | 0 |
 | glitch_settle (30 samples) | at most 200 ns | 0 | 0 | 0 |
 | tm_current | at most 50 uA | 0.312 | 0.0038 | 5.92 |
-| tm_observe | at most 50 ns | 1.55 | 3.12 | 2.67 |
+| tm_observe | at most 50 ns | 1.25 | 3.11 | 2.67 |
 | leakage | at most 2 uA | | | 0.713 |
 | quiescent | at most 5 uW | 0.0344 | | |
 | model_peak (model against transistors, 1 A TLP peak) | at most 5 % | 0.0075 | 0.006 | 0.009 |
@@ -215,7 +215,7 @@ The trigger core's own configuration, signoff/trigger_core.toml, passes DRC
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trigger_delay (VDD5 at 1.5 V to GATE at 2.5 V, 2 kV HBM, -40 and 105 C) | at most 0.9 ns | 0.855 | 0.888 | 0.824 |
+| trigger_delay (VDD5 at 1.5 V to GATE at 2.5 V, 2 kV HBM, -40 and 105 C) | at most 0.9 ns | 0.849 | 0.881 | 0.819 |
 
 The project adds rows of its own for cases found in review:
 
@@ -228,29 +228,30 @@ The project adds rows of its own for cases found in review:
 | limited_sets | at most 1 | 1 | 1 | 1 |
 | observe_unpowered (TRIG_OBS peak, VDD5 absent) | at most 0.2 V | 3.7e-08 | 3.4e-08 | 5.7e-08 |
 | fast_ramp_dis (DIS peak, 50 ns ramp, TM floating) | at most 0.5 V | 0.14 | 0.15 | 0.125 |
-| fast_ramp_on_time | at least 300 ns | 1464 | 1517 | 1426 |
-| hbm_dis, tlp_dis, tlp15_dis (DIS peak) | at most 0.5 V | 0.206 | 0.204 | 0.207 |
-| hbm8k_dis (8 kV, VDD18 floating) | at most 0.5 V | 0.279 | 0.282 | 0.277 |
+| fast_ramp_on_time | at least 300 ns | 1465 | 1518 | 1426 |
+| hbm_dis, tlp_dis, tlp15_dis (DIS peak) | at most 0.5 V | 0.208 | 0.206 | 0.209 |
+| hbm8k_dis (8 kV, VDD18 floating) | at most 0.5 V | 0.280 | 0.283 | 0.278 |
 | hbm8k_late (VDD5 after 200 ns) | at most 7.0 V | 5.26 | 5.39 | 5.13 |
-| hbm8k_vdd18_dis (8 kV, VDD18 up) | at most 0.5 V | 0.279 | 0.282 | 0.277 |
+| hbm8k_vdd18_dis (8 kV, VDD18 up) | at most 0.5 V | 0.280 | 0.283 | 0.277 |
 | hbm8k_vdd18_late | at most 7.0 V | 5.26 | 5.39 | 5.13 |
-| tlp_vdd18_dis (1 A, VDD18 up) | at most 0.5 V | 0.186 | 0.182 | 0.19 |
+| tlp_vdd18_dis (1 A, VDD18 up) | at most 0.5 V | 0.187 | 0.182 | 0.191 |
 | tlp_vdd18_peak | at most 7.0 V | 4.18 | 4.29 | 4.07 |
 | detector_tau (model bench, extracted core) | 0.55 to 0.95 us | 0.753 | 0.897 | 0.621 |
 | latch_set_lag_2v2, _5v5 | at most 1.6 V | 1.31 | 1.46 | 1.13 |
 | latch_reset_lag_2v2, _5v5 | at least 0.4 V | 0.455 | 0.457 | 0.468 |
 | latch_hysteresis_2v2, _5v5 | at least 0.15 V | 0.177 | 0.193 | 0.156 |
-| fast_ramp_dis_mismatch (30 samples) | at most 0.5 V | 0.141 | 0.151 | 0.127 |
-| tm_observe_mismatch (30 samples) | at most 50 ns | 2.7 | 3.29 | 2.95 |
+| fast_ramp_dis_mismatch (30 samples) | at most 0.5 V | 0.142 | 0.152 | 0.128 |
+| tm_observe_mismatch (30 samples) | at most 50 ns | 2.90 | 3.29 | 2.97 |
 | step_sets_mismatch (30 samples) | at most 1 | 1 | 1 | 1 |
-| step_release_mismatch (30 samples) | at most 5.0 us | 1.91 | 2.06 | 1.74 |
-| replica_match (INV1 and replica trip lags, 30 samples) | at most 0.15 V | 0.0453 | 0.0517 | 0.0358 |
+| step_release_mismatch (30 samples) | at most 5.0 us | 1.94 | 2.10 | 1.76 |
+| replica_match (INV1 and replica trip lags, 30 samples) | at most 0.15 V | 0.0530 | 0.0596 | 0.0429 |
 | glitch1v_sets (1.0 V glitch on 5.5 V, 30 samples) | 0 | 0 | 0 | 0 |
-| weak_supply_release (3 and 10 mA into 1 nF, PMOS current mirror) | at most 5.0 us | 3.33 | 3.48 | 3.19 |
+| weak_supply_release (3 and 10 mA into 1 nF, PMOS current mirror) | at most 5.0 us | 3.33 | 3.47 | 3.19 |
 | weak_supply_sets | at most 1 | 1 | 1 | 1 |
-| weak_supply_release_2ma (stretch, not judged) | at most 5.0 us | 2.76 | 3.18 | 2.99 |
-| weak_supply_release_20ma (stretch, not judged) | at most 5.0 us | 5.66 | 20 (never) | 2.79 |
-| hold (timer and driver, decisions of 0.5 to 5 ns) | at least 1.25 us | 1.79 | 2.08 | 1.49 |
+| weak_supply_release_2ma (stretch, not judged) | at most 5.0 us | 2.76 | 3.16 | 2.98 |
+| weak_supply_release_20ma (stretch, not judged) | at most 5.0 us | 5.67 | 20 (never) | 2.79 |
+| hold (timer and driver, decisions of 0.5 to 5 ns) | at least 1.25 us | 1.80 | 2.08 | 1.49 |
+| power_cycle_current (ramp back after 100 us or 1 ms at 0 V, -40 and 105 C) | at most 100 uA | 0.319 | 0.150 | 0.686 |
 
 Two budgets of the plan are missed while their rows hold. Leakage at ff_hot
 is 0.71 uA against a budget of 0.5 uA (limit 2 uA). The set lag at ff_hot
@@ -300,18 +301,18 @@ with a 100 ns flat top at 57 V behind 50 ohm, 1 A (powered_zap), and with a
 at 20, 30, 40, 57, 85 and 114 V (about 0.3 to 2.2 A). Without the clamp even
 20 V would lift the rail to 7.9 V. The rows run at every corner and both
 temperature ends. The figures of this table, like those above, come from
-the sign-off run on the extracted core (array schematic) of `.ci/run` in a
-clean clone; the prose below gives figures of schematic runs where it says
+the sign-off run of `.ci/run` in a clean clone, every drawn block
+extracted; the prose below gives figures of schematic runs where it says
 so.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | powered_zap_late (after the first 20 ns of the flat top) | at most 7.0 V | 4.46 | 4.55 | 4.37 |
-| powered_zap_release (from the line's end) | at most 5.0 us | 3.28 | 3.76 | 2.76 |
+| powered_zap_release (from the line's end) | at most 5.0 us | 3.28 | 3.75 | 2.76 |
 | powered_zap_long_late (both lines, 20 to 114 V) | at most 7.0 V | 6.7 | 6.79 | 6.61 |
-| powered_zap_long_release (from the second line's end) | at most 5.0 us | 2.58 | 2.82 | 2.76 |
-| powered_zap_edge (pending) | at most 7.0 V | 7.79 | 7.92 | 7.92 |
-| powered_zap_long_edge (pending) | at most 7.0 V | 8.06 | 7.92 | 8.08 |
+| powered_zap_long_release (from the second line's end) | at most 5.0 us | 2.59 | 2.83 | 2.77 |
+| powered_zap_edge (pending) | at most 7.0 V | 7.79 | 7.92 | 7.93 |
+| powered_zap_long_edge (pending) | at most 7.0 V | 8.06 | 7.92 | 8.14 |
 
 The late peak grows with the line and is set by the array's I-V at 2.2 A:
 the worst figures are all at 114 V and 105 C. After the line the hold
@@ -322,7 +323,7 @@ crowbars the rail: VDD5 stays below 4.5 V for up to 2.81 us (tt), 3.28 us
 datasheet states as a known limit.
 
 The hold row gives the same hold for decisions of 0.5, 1, 2 and 5 ns to
-within 1 ns (schematic leaf cells), its least figure at each corner being 1.79 us (tt), 2.08 us
+within 1 ns (schematic leaf cells), its least figure at each corner being 1.80 us (tt), 2.08 us
 (ss_cold) and 1.49 us (ff_hot), all at -40 C, a 4.5 V idle supply and a rail
 collapsing to 3 V. weak_supply prints the release as a sum (schematic
 runs): the time to the
@@ -432,11 +433,11 @@ KLayout module.
 
 ## Running
 
-`.ci/run` on a clean clone took 44 minutes on 8 cores on this revision, over
-the 30 minutes aimed at; the IP's configuration alone takes about 38 of them (its rows 26, its four
-planted faults 13),
-since its drawn arrays simulate 336 finger devices where the schematic had 42
-units.
+`.ci/run` on a clean clone took 58 minutes on 8 cores on this revision, over
+the 30 minutes aimed at; the IP's configuration alone takes about 52 of them
+(its rows 28, its five planted faults 24), since its drawn arrays simulate
+336 finger devices where the schematic had 42 units, and the power-cycle
+row and its fault each run twelve transients of up to 1 ms.
 
 The project needs `signoff`, the sign-off command installed on the machine:
 only a run whose last line is SIGNOFF PASS is signed off. It also needs

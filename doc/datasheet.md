@@ -72,61 +72,62 @@ decks run the extracted core.
 | 1.5 A, 100 ns TLP, 10 ns rise, 50 ohm source into the unpowered rail | 4.856 | 5.043 | 5.336 | at most 6.5 | V | yes (stretch, not judged) |
 | current into VDD5 at the end of the 1.5 A TLP plateau | 1.523 | 1.529 | 1.533 | at least 1.5 | A | yes (stretch, not judged) |
 | 10 ns step to 5.5 V from a 10 ohm source: time the clamp channel current stays above 100 mA | 1436 | 1668 | 1861 | at least 300 | ns | yes |
-| same step: time from the step to the last instant the clamp channel current exceeds 1 mA, in a 12 us window | 1.695 | 1.848 | 1.99 | at most 5 | us | yes |
+| same step: time from the step to the last instant the clamp channel current exceeds 1 mA, in a 12 us window | 1.694 | 1.847 | 1.991 | at most 5 | us | yes |
 | peak clamp channel current during a 0 to 5.5 V ramp over 20 us | 3.199e-06 | 0.004294 | 0.6858 | at most 100 | uA | yes |
 | latch state (1 set, 0 unset) at the end of the 20 us ramp: the latch powers up unset | 0 | 0 | 0 | at most 0 |  | yes |
 | latch state (1 set, 0 unset) after a 500 mV step with a 2 ns edge on a 5.5 V rail | 0 | 0 | 0 | at most 0 |  | yes |
 | same step: time from the step to the last instant the clamp channel current exceeds 1 mA, 0 if it never does | 0 | 0 | 0 | at most 200 | ns | yes |
-| TM held high: peak clamp channel current during a 0 to 6.0 V ramp over 1 us and the rest of the tm run | 0.003781 | 0.3121 | 5.917 | at most 50 | uA | yes |
-| TM high: largest delay from an edge of the detector output DET (at VDD5/2) to the matching TRIG_OBS edge (at VDD18/2), over every DET edge once VDD5 has reached 3 V: the recovery after the ramp and both edges of a 10 ns step from 3 V to 6 V that follows it | 1.552 | 1.552 | 3.115 | at most 50 | ns | yes |
+| TM held high: peak clamp channel current during a 0 to 6.0 V ramp over 1 us and the rest of the tm run | 0.003782 | 0.3122 | 5.918 | at most 50 | uA | yes |
+| TM high: largest delay from an edge of the detector output DET (at VDD5/2) to the matching TRIG_OBS edge (at VDD18/2), over every DET edge once VDD5 has reached 3 V: the recovery after the ramp and both edges of a 10 ns step from 3 V to 6 V that follows it | 1.252 | 1.252 | 3.108 | at most 50 | ns | yes |
 | VDD5 current at 5.5 V, 105 C, fast corner, clamp idle | 0.7133 |  | 0.7133 | at most 2 | uA | yes |
 | VDD5 and VDD18 power at 5 V, typical, clamp idle | 0.0344 | 0.0344 | 0.0344 | at most 5 | uW | yes |
 | model against transistors on the VDD5 peak of the 1 A TLP, model parameters from block simulations at the same corner | 0.00605 | 0.007535 | 0.008984 | at most 5 | % | yes |
 | 10 ns step to 5.5 V from 10 ohm: latch set events in the 12 us window, a second one is a re-fire | 1 | 1 | 1 | at most 1 |  | yes |
-| the 10 ohm step with 33 nF on the rail: last instant the clamp channel current exceeds 1 mA | 1.868 | 1.995 | 2.123 | at most 5 | us | yes |
+| the 10 ohm step with 33 nF on the rail: last instant the clamp channel current exceeds 1 mA | 1.868 | 1.994 | 2.123 | at most 5 | us | yes |
 | the 10 ohm step with 33 nF on the rail: latch set events | 1 | 1 | 1 | at most 1 |  | yes |
-| 5.5 V supply limited to 100 mA into 47 nF: last instant the clamp channel current exceeds 1 mA | 2.463 | 2.476 | 2.485 | at most 5 | us | yes |
+| 5.5 V supply limited to 100 mA into 47 nF: last instant the clamp channel current exceeds 1 mA | 2.462 | 2.475 | 2.485 | at most 5 | us | yes |
 | 5.5 V supply limited to 100 mA into 47 nF: latch set events | 1 | 1 | 1 | at most 1 |  | yes |
 | VDD18 and TM up while VDD5 is absent, then a 100 us VDD5 ramp: TRIG_OBS stays low | 3.39e-08 | 3.684e-08 | 5.717e-08 | at most 0.2 | V | yes |
-| VDD5 0 to 5.5 V in 50 ns through 1 ohm, VDD18 up, TM floating on its pad: DIS peak, the disable never rises | 0.1249 | 0.1399 | 0.1502 | at most 0.5 | V | yes |
-| same ramp: the clamp conducts above 100 mA for at least as long as on the specification's step | 1426 | 1464 | 1517 | at least 300 | ns | yes |
-| 2 kV HBM into the unpowered rail, VDD18 floating: DIS peak | 0.192 | 0.1968 to 0.2071 | 0.208 | at most 0.5 | V | yes |
-| 1 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1799 | 0.1817 to 0.1864 | 0.1907 | at most 0.5 | V | yes |
-| 1.5 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1862 | 0.1888 | 0.1937 | at most 0.5 | V | yes |
-| 8 kV HBM into the unpowered rail, VDD18 floating, TM floating on its pad: DIS peak | 0.224 | 0.2274 to 0.2795 | 0.2823 | at most 0.5 | V | yes |
+| VDD5 0 to 5.5 V in 50 ns through 1 ohm, VDD18 up, TM floating on its pad: DIS peak, the disable never rises | 0.1253 | 0.1403 | 0.1507 | at most 0.5 | V | yes |
+| same ramp: the clamp conducts above 100 mA for at least as long as on the specification's step | 1426 | 1465 | 1518 | at least 300 | ns | yes |
+| 2 kV HBM into the unpowered rail, VDD18 floating: DIS peak | 0.1925 | 0.1974 to 0.2077 | 0.2086 | at most 0.5 | V | yes |
+| 1 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1805 | 0.1822 to 0.187 | 0.1913 | at most 0.5 | V | yes |
+| 1.5 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1868 | 0.1894 | 0.1943 | at most 0.5 | V | yes |
+| 8 kV HBM into the unpowered rail, VDD18 floating, TM floating on its pad: DIS peak | 0.2247 | 0.2281 to 0.2804 | 0.2832 | at most 0.5 | V | yes |
 | same zap: largest VDD5 after 200 ns, which climbs far above 7 V when the clamp is cut mid-zap | 4.418 | 4.538 to 5.262 | 5.39 | at most 7 | V | yes |
-| 8 kV HBM into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.2238 | 0.2272 to 0.2792 | 0.2821 | at most 0.5 | V | yes |
+| 8 kV HBM into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.2245 | 0.2279 to 0.2801 | 0.283 | at most 0.5 | V | yes |
 | same zap: largest VDD5 after 200 ns | 4.418 | 4.538 to 5.262 | 5.39 | at most 7 | V | yes |
-| 1 A TLP into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.1797 | 0.1815 to 0.1862 | 0.1905 | at most 0.5 | V | yes |
+| 1 A TLP into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.1803 | 0.182 to 0.1868 | 0.1911 | at most 0.5 | V | yes |
 | same pulse: VDD5 peak, as the specification's TLP row | 3.555 | 3.657 to 4.185 | 4.295 | at most 7 | V | yes |
-| 2 kV HBM between TM and VSS, VDD5 or VDD18 (ref 0, 1, 2), both polarities, supplies unpowered: largest TM - VSS | -1.481e-13 | -1.083e-32 to 6.549 | 6.666 | at most 7 | V | yes |
-| same zaps: least TM - VSS | -1.667 | -1.666 to 8.635e-66 | 6.629e-18 | at least -2.5 | V | yes |
+| 2 kV HBM between TM and VSS, VDD5 or VDD18 (ref 0, 1, 2), both polarities, supplies unpowered: largest TM - VSS | -3.692e-15 | -3.186e-18 to 6.549 | 6.666 | at most 7 | V | yes |
+| same zaps: least TM - VSS | -1.667 | -1.666 to 5.257e-20 | 4.546e-18 | at least -2.5 | V | yes |
 | same zaps: largest voltage across a gate oxide on TM's side (MS1, MPAD, the secondary and the primary, gate against drain, source and body) | 0.8925 | 0.8925 to 6.542 | 6.659 | at most 7 | V | yes |
-| TM driven from 0 to VDD5 in 10 ns through 1 kohm with VDD18 up, 1 us before the tm bench's ramp and step: peak clamp channel current, so the pad protection never holds TM below the TM branch's threshold | 0.003975 | 0.3197 | 6.022 | at most 50 | uA | yes |
+| TM driven from 0 to VDD5 in 10 ns through 1 kohm with VDD18 up, 1 us before the tm bench's ramp and step: peak clamp channel current, so the pad protection never holds TM below the TM branch's threshold | 0.003977 | 0.3197 | 6.022 | at most 50 | uA | yes |
 | R_DET times C_DET of the extracted core, from the DETN step of the model bench: long enough for 300 ns of on-time, short enough that a slow power-up lags well below the set point | 0.6206 | 0.7529 | 0.8974 | at least 0.55 and at most 0.95 | us | yes |
-| latch alone, VDD5 at 2.2 V, DETN swept slowly down: lag VDD5 - DETN at which SET rises | 0.8117 | 0.9768 | 1.131 | at most 1.6 | V | yes |
-| as latch_set_lag_2v2 with VDD5 at 5.5 V | 1.129 | 1.309 | 1.462 | at most 1.6 | V | yes |
-| latch alone, VDD5 at 2.2 V, DETN swept back up: lag at which SET falls, so the latch always resets on a stiff supply | 0.4548 | 0.4548 | 0.4672 | at least 0.4 | V | yes |
-| as latch_reset_lag_2v2 with VDD5 at 5.5 V | 0.972 | 1.131 | 1.269 | at least 0.4 | V | yes |
-| set lag less reset lag, VDD5 at 2.2 V | 0.3445 | 0.522 | 0.6736 | at least 0.15 | V | yes |
-| set lag less reset lag, VDD5 at 5.5 V | 0.1567 | 0.1778 | 0.1928 | at least 0.15 | V | yes |
-| the qualifier under mismatch: DIS peak on the 50 ns ramp | 0.1226 | 0.1382 to 0.1413 | 0.1511 | at most 0.5 | V | yes |
-| INV1 against its replica under mismatch: delay from the replica's output REP to TRIG_OBS in the tm run | 0.3416 | 0.3416 to 2.705 | 3.293 | at most 50 | ns | yes |
+| latch alone, VDD5 at 2.2 V, DETN swept slowly down: lag VDD5 - DETN at which SET rises | 0.8117 | 0.9757 | 1.132 | at most 1.6 | V | yes |
+| as latch_set_lag_2v2 with VDD5 at 5.5 V | 1.128 | 1.309 | 1.463 | at most 1.6 | V | yes |
+| latch alone, VDD5 at 2.2 V, DETN swept back up: lag at which SET falls, so the latch always resets on a stiff supply | 0.4548 | 0.4548 | 0.4674 | at least 0.4 | V | yes |
+| as latch_reset_lag_2v2 with VDD5 at 5.5 V | 0.9717 | 1.131 | 1.269 | at least 0.4 | V | yes |
+| set lag less reset lag, VDD5 at 2.2 V | 0.3443 | 0.5208 | 0.6742 | at least 0.15 | V | yes |
+| set lag less reset lag, VDD5 at 5.5 V | 0.1563 | 0.1777 | 0.1933 | at least 0.15 | V | yes |
+| the qualifier under mismatch: DIS peak on the 50 ns ramp | 0.1235 | 0.1391 to 0.1419 | 0.1517 | at most 0.5 | V | yes |
+| INV1 against its replica under mismatch: delay from the replica's output REP to TRIG_OBS in the tm run | 0.3486 | 0.3486 to 2.896 | 3.293 | at most 50 | ns | yes |
 | the latch under mismatch: set events on the 10 ohm step | 1 | 1 | 1 | at most 1 |  | yes |
-| the latch under mismatch: release on the 10 ohm step | 1.646 | 1.778 to 1.906 | 2.057 | at most 5 | us | yes |
+| the latch under mismatch: release on the 10 ohm step | 1.649 | 1.789 to 1.941 | 2.101 | at most 5 | us | yes |
 | 1 A TLP line (57 V behind 50 ohm, 10 ns rise, 100 ns flat top) switched onto VDD5 held at 5.5 V through 10 ohm: VDD5 after the first 20 ns of the flat top, the clamp never gives up | 3.904 | 3.992 to 4.459 | 4.549 | at most 7 | V | yes |
-| same line: VDD5 on the edge, up to 20 ns into the flat top | 7.61 | 7.61 to 7.79 | 7.925 | at most 7 | V | no |
-| same line: last instant the clamp current exceeds 1 mA, from the line's end | 2.161 | 2.538 to 3.275 | 3.756 | at most 5 | us | yes |
+| same line: VDD5 on the edge, up to 20 ns into the flat top | 7.594 | 7.594 to 7.79 | 7.926 | at most 7 | V | no |
+| same line: last instant the clamp current exceeds 1 mA, from the line's end | 2.159 | 2.541 to 3.277 | 3.754 | at most 5 | us | yes |
 | TLP line with a 1 us flat top onto VDD5 held at 5.5 V, then a second 100 ns line 2 us after the first ends, at 20 to 114 V open circuit behind 50 ohm (about 0.3 to 2.2 A): VDD5 after the first 20 ns of each flat top | 2.571 | 2.64 to 6.701 | 6.791 | at most 7 | V | yes |
-| same lines at 57 V (1 A): VDD5 on either edge, up to 20 ns into each flat top | 7.703 | 7.79 to 8.062 | 8.085 | at most 7 | V | no |
-| same lines at every amplitude: last instant the clamp current exceeds 1 mA, from the second line's end | 0.7321 | 2.369 to 2.577 | 2.822 | at most 5 | us | yes |
+| same lines at 57 V (1 A): VDD5 on either edge, up to 20 ns into each flat top | 7.703 | 7.79 to 8.062 | 8.141 | at most 7 | V | no |
+| same lines at every amplitude: last instant the clamp current exceeds 1 mA, from the second line's end | 0.7326 | 2.365 to 2.585 | 2.834 | at most 5 | us | yes |
 | 1.0 V step with a 2 ns edge on a 5.5 V rail through 1 ohm: latch decisions, since a false set holds amperes on a stiff supply | 0 | 0 | 0 | at most 0 |  | yes |
-| hold timer and driver alone, started by a decision of 0.5 to 5 ns on a rail that rises from 4.5 or 5.5 V to 7 V and collapses to 3 V or 1 V: SD rising to HON falling, which must outlast a 1 us line | 1.49 | 1.794 to 2.635 | 3.102 | at least 1.25 | us | yes |
-| 5.5 V supply held to 3 mA or 10 mA by a 5 V PMOS current mirror, into 1 nF: last instant the clamp current exceeds 1 mA, from the supply's start | 2.937 | 3.19 to 3.333 | 3.478 | at most 5 | us | yes |
+| VDD5 up to 5.5 V, idle 25 us, down to 0 in 1 us and held there for 100 us or 1 ms, then the ramp row's 0 to 5.5 V over 20 us through 1 ohm with VDD18 up: peak clamp channel current of the ramp back | 3.198e-06 | 1.034e-05 to 0.3187 | 0.6858 | at most 100 | uA | yes |
+| hold timer and driver alone, started by a decision of 0.5 to 5 ns on a rail that rises from 4.5 or 5.5 V to 7 V and collapses to 3 V or 1 V: SD rising to HON falling, which must outlast a 1 us line | 1.493 | 1.796 to 2.636 | 3.104 | at least 1.25 | us | yes |
+| 5.5 V supply held to 3 mA or 10 mA by a 5 V PMOS current mirror, into 1 nF: last instant the clamp current exceeds 1 mA, from the supply's start | 2.934 | 3.188 to 3.33 | 3.474 | at most 5 | us | yes |
 | same current-limited supplies: latch decisions | 1 | 1 | 1 | at most 1 |  | yes |
-| same supply held to 2 mA, below the weakest supply the release row covers | 2.763 | 2.763 | 3.182 | at most 5 | us | yes (stretch, not judged) |
-| same supply held to 20 mA, above the 10 V/us climb that the bypass follows | 2.79 | 5.661 | 20 | at most 5 | us | no (stretch, not judged) |
-| INV1 and its replica on one DETN sweep at 5.5 V: difference of their trip lags, so that TRIG_OBS reports the threshold the latch uses | 0.01034 | 0.01971 to 0.04525 | 0.05171 | at most 0.15 | V | yes |
+| same supply held to 2 mA, below the weakest supply the release row covers | 2.755 | 2.755 | 3.155 | at most 5 | us | yes (stretch, not judged) |
+| same supply held to 20 mA, above the 10 V/us climb that the bypass follows | 2.79 | 5.667 | 20 | at most 5 | us | no (stretch, not judged) |
+| INV1 and its replica on one DETN sweep at 5.5 V: difference of their trip lags, so that TRIG_OBS reports the threshold the latch uses | 0.005203 | 0.01594 to 0.05295 | 0.05955 | at most 0.15 | V | yes |
 
 <!-- end of results -->
 
@@ -279,12 +280,12 @@ the train set the latch, and the clamp draws 667 mA on average over the
 train (schematic run).
 
 **Zap on a powered rail.** A 1 A line onto VDD5 held at 5.5 V through
-10 ohm is clamped at 4.40 to 4.58 V after the first 20 ns of the flat top.
+10 ohm is clamped at 3.90 to 4.55 V after the first 20 ns of the flat top.
 Lines of 20 to 114 V behind 50 ohm (0.3 to 2.2 A) with a 1 us flat top are
-clamped at 6.84 V or less, the worst at 114 V and 105 C, and a second line
-2 us after the first still fires the clamp. The clamp releases within 3.7 us
+clamped at 6.79 V or less, the worst at 114 V and 105 C, and a second line
+2 us after the first still fires the clamp. The clamp releases within 3.8 us
 of the line's end. The rail then sits near 2 V behind the supply's 10 ohm
-until the hold ends (Known limits). The edge reaches 7.7 to 8.0 V in the
+until the hold ends (Known limits). The edge reaches 7.6 to 8.1 V in the
 first nanoseconds (Known limits). Figures from the sign-off run on the
 extracted core.
 
@@ -316,7 +317,7 @@ sign-off run.
   system-level zap (schematic runs, low_us and least_v of powered_zap and
   powered_zap_long).
 - **Zap on a powered rail, edge.** A 1 A line onto VDD5 held at 5.5 V peaks
-  at 7.98 V (ff_hot) to 8.00 V (tt) on its edge, before the
+  at 7.79 V (tt) to 7.93 V (ff_hot) on its edge, before the
   clamp conducts, against a target of 7.0 V. The latch may not commit below
   1.0 V of lag (the glitch immunity above), and the drive takes at least the
   trigger delay, so 7.2 V is the least edge for this architecture
