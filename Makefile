@@ -102,7 +102,7 @@ layout: $(BUILD)/layout/vdd5_clamp.gds $(BUILD)/clamp_channel.inc
 # extracted arrays, as the IP's configuration extracts them.
 ARRAYS := clamp_array tm_clamp
 
-$(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/spice/%.spice signoff/vdd5_clamp.toml
+$(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/spice/%.spice signoff/vdd5_clamp.toml signoff/views/drawn_blocks.toml
 	rm -f $@
 	signoff extract signoff/vdd5_clamp.toml $*
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }

@@ -108,6 +108,13 @@ proc gate_bar {gate_x x y} {
     return $y
 }
 
+# gate contact at x on y, its metal1 run up or down to a via1 at via_y,
+# for contacts of their own on a multi-finger device
+proc gate_drop {x y via_y} {
+    rect m1 [expr {$x - 0.23}] [expr {min($y - 0.115, $via_y - 0.18)}] [expr {$x + 0.23}] [expr {max($y + 0.115, $via_y + 0.18)}]
+    via via1 [expr {$x - 0.13}] [expr {$via_y - 0.13}] [expr {$x + 0.13}] [expr {$via_y + 0.13}]
+}
+
 # NMOS gate contact above the device
 proc gate_cut {gate_x x top} {
     gate_bar $gate_x $x [expr {$top + 0.275}]
@@ -261,12 +268,10 @@ column $mst_kk $nmos_bottom $ntop
 column $mst_qb $nmos_bottom $ntop
 set sd_y [expr {$ntop + 0.275}]
 set mst_gate [expr {$mst_x + $pitch / 2}]
-rect m1 [expr {$mst_gate - 0.23}] [expr {$sd_y - 0.115}] [expr {$mst_gate + 0.23}] [expr {$sd_y + 0.28}]
-via via1 [expr {$mst_gate - 0.13}] [expr {$sd_y - 0.03}] [expr {$mst_gate + 0.13}] [expr {$sd_y + 0.23}]
+gate_drop $mst_gate $sd_y [expr {$sd_y + 0.1}]
 set men_gate [expr {$mst_x - $pitch / 2}]
 set en_y [expr {$sd_y + 0.6}]
-rect m1 [expr {$men_gate - 0.23}] [expr {$sd_y - 0.115}] [expr {$men_gate + 0.23}] [expr {$en_y + 0.18}]
-via via1 [expr {$men_gate - 0.13}] [expr {$en_y - 0.13}] [expr {$men_gate + 0.13}] [expr {$en_y + 0.13}]
+gate_drop $men_gate $sd_y $en_y
 
 # HON STAGE
 # MIP and MQT are the two fingers of one PMOS, on strips HON, VDD5 and EN,
@@ -299,8 +304,7 @@ rect m1 [expr {$jog - 0.15}] [expr {$gate_y - 0.115}] [expr {$xc - $pitch / 2 + 
 # gate contact and clear of the drain columns
 set x [expr {$xc + $pitch / 2}]
 set cut_y [expr {$gate_y - 0.38}]
-rect m1 [expr {$x - 0.23}] [expr {$cut_y - 0.18}] [expr {$x + 0.23}] [expr {$gate_y + 0.115}]
-via via1 [expr {$x - 0.13}] [expr {$cut_y - 0.13}] [expr {$x + 0.13}] [expr {$cut_y + 0.13}]
+gate_drop $x $gate_y $cut_y
 stack $x $cut_y {via2 via3}
 hwire m4 $x $trunk_x $cut_y 0.25
 

@@ -29,7 +29,8 @@ not set the latch does neither} 60 -760 0 0 0.2 0.2 {}
 T {MST W 2: SD sets the latch within 0.2 ns, so a decision of
 0.5 ns starts a full hold however short SD is. MST returns
 through MKT, so the timer starts only with CT charged} 290 -150 0 0 0.2 0.2 {}
-T {MQT W 2: EN follows VDD5 while the rail is a PMOS threshold above
+T {MQT W 2, MEN W 2: second fingers of MIP and MST, so their width.
+EN follows VDD5 while the rail is a PMOS threshold above
 CT's plate TS, as it is whenever the rail is powered. MEN W 2 passes
 MST's set only then. CT keeps its charge through a power-down, and early
 in every power-up SD follows VDD5 near 0.8 V, where MQT is off and EN

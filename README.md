@@ -473,7 +473,7 @@ datasheet's results table from the last `make test`.
 | spice/ | clamp_array, trigger_core, its estimated wire loads, tm_protect (the TM pad), vdd5_clamp (the IP) |
 | layout/ | Magic scripts of the drawn leaf cells and of the trigger core that joins them |
 | benches/ | ngspice decks, shared bench parts, figures.py (figures from each deck's raw file) |
-| signoff/ | vdd5_clamp.toml (the IP), trigger_core.toml (the drawn core), the locked limits, the pending list |
+| signoff/ | vdd5_clamp.toml (the IP), trigger_core.toml (the drawn core), the locked limits, the pending list, views/drawn_blocks.toml (the drawn blocks and their extraction, which the IP's configuration and the crossings include) |
 | crossings/ | the corner-crossing configuration, outside signoff/ so that CI leaves it out |
 | model/ | the error model, its command bench (extract.py) and the maps |
 | sweeps/ | configurations, decks and scripts of the longer transistor sweeps |
