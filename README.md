@@ -433,9 +433,9 @@ KLayout module.
 
 ## Running
 
-`.ci/run` on a clean clone took 58 minutes on 8 cores on this revision, over
-the 30 minutes aimed at; the IP's configuration alone takes about 52 of them
-(its rows 28, its five planted faults 24), since its drawn arrays simulate
+`.ci/run` on a clean clone took 50 minutes on 8 cores on this revision, over
+the 30 minutes aimed at; the IP's configuration alone takes about 46 of them
+(its rows 24, its five planted faults 22), since its drawn arrays simulate
 336 finger devices where the schematic had 42 units, and the power-cycle
 row and its fault each run twelve transients of up to 1 ms.
 
