@@ -99,7 +99,7 @@ on the extracted core.
      - ``make tm-early``, extracted core: peak clamp current 0.33 uA at tt,
        0.0048 uA at ss_cold, 5.6 uA at ff_hot. The supply-ramp map (note on
        false triggering): every ramp of 10 us or longer leaves the clamp off
-       at every corner.
+       at tt, ss_cold and ff_hot.
    * - A1
      - A decoupled or current-limited rail climbs slowly after the clamp
        releases, and the bypass opens before it is done, so the clamp
@@ -387,6 +387,12 @@ marked.
      - serious
      - MST's set enabled through MQT, gated by CT's plate.
      - Row power_cycle_current (note on the power cycle).
+   * - V7
+     - Documents gave TM high from 3.4 V, a 10 us least ramp and release for
+       any 100 mA supply, named no TRIG_OBS load; LEF pins were label squares.
+     - moderate
+     - Documents corrected; pins are the plates.
+     - LEF check, macro_tlp_peak.
 
 The review of the change added W2 (the gate must not move before the
 decision, or a 0.5 A line never starts the hold) and W4 (the weak-supply
@@ -454,8 +460,8 @@ marked.
        layout/vdd5_clamp.tcl joins core, array, tm_clamp and tm_pad and
        writes the LEF.
      - Array alone: VDD5 at 1 A with the gate at VDD5, 3.51 to 4.26 V
-       (ss_cold and 105 C worst) against 4.5 V. Macro: 1 A TLP 3.82 to
-       4.56 V, DRC, LVS and LEF clean.
+       (ss_cold and 105 C worst) against 4.5 V. Macro: 1 A TLP 3.70 to
+       4.44 V, DRC, LVS and LEF clean.
    * - U5
      - 15000 um2 for the whole IP could not be reached; 22000 to
        26000 um2 was the estimate.
@@ -478,7 +484,7 @@ Review of the drawn array and macro:
   schematic array under its estimate gave 4.22 V (``signoff sim`` of tlp).
 - Voltage drop of the 1 A path. The array alone takes 1 A at 4.26 V at
   ss and 105 C, 0.24 V below its 4.5 V budget, and the macro's TLP peak
-  is 4.56 V there, 2.4 V below the limit.
+  is 4.44 V there, 2.56 V below the limit.
 - Rings and spacings. The collector's n+ tap lies 1.0 um from the units'
   p+ rings (0.76 um or more, diff/tap.20), its well 0.35 um past the tap.
   tm_pad keeps its wells 0.6 um inside its edge, 2.1 um from the array's
@@ -504,7 +510,7 @@ Mismatch runs 30 fixed-seed samples at tt, ss_cold and ff_hot where matching
 matters, on the extracted core (block benches on the schematic leaf cells):
 
 - INV1 against its replica: tm_observe_mismatch, from REP to TRIG_OBS,
-  worst 5.2 to 6.3 ns over the three corners against 50 ns; replica_match,
+  worst 2.90 to 3.29 ns over the three corners against 50 ns; replica_match,
   the difference of their trip lags, worst 0.040 to 0.056 V against 0.15 V.
 - The latch on the 10 ohm step (step_sets_mismatch, step_release_mismatch):
   one decision in every sample, worst release 2.15 to 2.67 us.

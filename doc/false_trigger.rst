@@ -47,8 +47,8 @@ Power-up ramps
      - 4.00 us
      - 7 of 9
 
-Every ramp of 10 us or longer leaves the clamp off at every corner, and the
-specification's 20 us ramp draws at most 7 uA (ramp_current). A firing ramp
+Every ramp of 10 us or longer leaves the clamp off at tt, ss_cold and
+ff_hot, the only corners these runs cover, and the specification's 20 us ramp draws at most 7 uA (ramp_current). A firing ramp
 sets the latch at about 1 to 1.7 V of VDD5 and holds the clamp on for the
 latch's on-time, drawing up to 1.3 A from the 1 ohm supply.
 

@@ -24,15 +24,19 @@ set clamp_w 130.65
 set clamp_h 18.62
 set clamp_spine 65.325
 set clamp_band [list 9.56 18.32] ;# tm_clamp's TM band on metal4, to x 129.36
+set tm_plate 10.31               ;# tm_clamp's TM plate runs from here to its top edge
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc pin {name layer use x0 y0 x1 y1} {
+# A pin is a label over the whole of its metal, painted in this cell too,
+# since Magic's LEF clips a pin's label to the top cell's own paint under it.
+proc pin {name layer use class x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
     box values $x0 $y0 $x1 $y1
     label $name FreeSans 0.5 0 0 0 center $layer
     port make
     port use $use
-    port class inout
+    port class $class
 }
 
 # Magic turns a via back into plain metal where that metal is painted over it
@@ -175,11 +179,14 @@ rect m3 [expr {$pad_x + 20.0}] [expr {$pad_y + 16.0}] 132.0 [expr {$pad_y + 18.0
 
 # PINS
 
-pin VDD5 m5 power 0.5 [expr {$drain_plate + 0.3}] 6.5 [expr {$array_h - 0.3}]
-pin VSS m5 ground 0.5 0.3 6.5 [expr {$source_plate - 0.3}]
-pin TM m5 signal 0.5 [expr {$clamp_y + 10.6}] 6.5 [expr {$top - 0.3}]
-pin VDD18 m5 power [expr {$width - 4.0}] 44.0 $width 46.0
-pin TRIG_OBS m5 signal [expr {$width - 4.0}] [expr {$core_y + 53.0}] $width [expr {$core_y + 57.0}]
+# VDD5, VSS and TM are the plates themselves, so that the pad ring can join
+# them along their whole length from the left edge; VSS also meets the
+# bottom edge, and the TM plate is carried up to the top edge over GTM.
+pin VDD5 m5 power inout 0 $drain_plate $array_w $array_h
+pin VSS m5 ground inout 0 0 $clamp_w $source_plate
+pin TM m5 signal input 0 [expr {$clamp_y + $tm_plate}] $clamp_w $height
+pin VDD18 m5 power inout [expr {$width - 4.0}] 44.0 $width 46.0
+pin TRIG_OBS m5 signal output [expr {$width - 4.0}] [expr {$core_y + 53.0}] $width [expr {$core_y + 57.0}]
 
 foreach via $cuts {
     rect {*}$via

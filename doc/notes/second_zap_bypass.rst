@@ -55,7 +55,7 @@ Limit left
 The bypass now follows about 12 V/us, so a supply limited to 20 mA into
 1 nF (20 V/us) is never released at tt and ss_cold (weak_supply at 20 mA,
 extracted core, 20 us window); ff_hot releases at 2.69 us. 5 mA releases
-within 3.4 us with one set at every corner. A climb of 10 to 30 V/us is the range
+within 3.4 us with one set at tt, ss_cold and ff_hot. A climb of 10 to 30 V/us is the range
 where a supply's recovery and a slowed zap edge cannot be told apart by the
 lag alone. The datasheet limits current-limited supplies to 10 mA per nF,
 and the stretch row weak_supply_release_20ma prints the case.

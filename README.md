@@ -26,7 +26,9 @@ while the detector keeps working, and TRIG_OBS reports the detector in the
 
 TM reaches the qualifier through two diode drops that TM itself powers, and
 carries 2 pF to VSS, so a floating TM that a zap couples up never acts, while
-a tester's TM at the VDD5 level acts from the first instant of a ramp. Both
+a tester's TM, driven from its own source to 4.5 V or more, acts from the
+first instant of a ramp. TM tied to the VDD5 pin rises with the rail and
+does not hold the clamp off. Both
 branches that pull NTM down, the TM branch and the hold branch, need VDD18
 up, so no path sets or holds the disable with VDD18 down.
 
@@ -131,7 +133,11 @@ The layout pictures are drawn from the built GDS by doc/plot_layout.py
 The whole IP is one macro, drawn by layout/vdd5_clamp.tcl from the core,
 the clamp array, the TM pad's primary (tm_clamp) and its pad cell (tm_pad),
 with VDD5, VSS, VDD18, TM and TRIG_OBS labelled on metal5 in the top cell
-and a LEF written by Magic (build/layout/vdd5_clamp.lef). The array lies at
+and a LEF written by Magic (build/layout/vdd5_clamp.lef). VDD5, VSS and TM
+are labelled over their whole plates, so the LEF's pins are the plates,
+reaching the left edge (VSS also the bottom, TM also the top); VDD18 and
+TRIG_OBS are metal5 strips to the right edge. TM is an INPUT and TRIG_OBS an
+OUTPUT in the LEF. The array lies at
 the bottom, its VDD5 plate and gate spine facing the core, so the 1 A path
 runs from the VDD5 plate along the top edge of the array to the VSS plate
 along its bottom edge, with every unit's drain and source strapped on
@@ -166,8 +172,8 @@ inverter trigger, but no test input, observe output or pad protection.
 | VDD5 | supply | 4.5 to 5.5 V | protected rail, clamp drain |
 | VSS | ground | 0 V | clamp source and body |
 | VDD18 | supply | 1.62 to 1.98 V | observe output supply, TM qualifier |
-| TM | input | VDD5 level | high holds the clamp off while VDD18 is up; internal pull-down |
-| TRIG_OBS | output | VDD18 level | high while the detector sees an event, low while VDD5 is absent |
+| TM | input | VDD5's level, 4.5 V or more, from its own source | high holds the clamp off while VDD18 is up; internal pull-down |
+| TRIG_OBS | output | VDD18 level | high while the detector sees an event, low while VDD5 is absent; load one 1.8 V logic input (such as one sky130_fd_sc_hd__inv_1) and 50 fF of wire; a pad or tester channel must be driven through a buffer |
 
 ## Results
 
@@ -333,7 +339,7 @@ start), the time the latch stays set (2.40, 2.46 and 2.21 us) and the gate's
 fall (0.05, 0.05 and 0.08 us), at tt, ss_cold and ff_hot.
 
 Beside the rows, a supply limited to 5 mA releases within 3.4 us with one
-set at every corner, and one limited to 1.5 mA within 3.0 us at tt and
+set at tt, ss_cold and ff_hot, and one limited to 1.5 mA within 3.0 us at tt and
 ff_hot (at ss_cold the latch decides twice but the clamp current stays
 under 1 mA), but one limited to 20 mA into 1 nF is never
 released at tt and ss_cold (signoff sim, extracted core): its 20 V/us climb
@@ -342,7 +348,9 @@ sets again. The bypass was limited to about 12 V/us so that a second zap in
 its window still fires (note on the second zap in the bypass window); a
 current-limited supply must stay at or below 10 mA per nF of decoupling,
 which the datasheet states. The stretch row weak_supply_release_20ma
-prints it.
+prints it. At ss and 105 C, which no sign-off corner runs, supplies of 2, 3
+and 10 mA into 1 nF release at 4.27 to 4.56 us with one decision each (one
+`signoff sim` of weak_supply at ss_cold with the temperature at 105 C).
 
 The edge rows stand in signoff/pending. The latch may not commit before the
 rail is 1.0 V above its supply, since a 1.0 V glitch must not set it, and

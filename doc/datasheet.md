@@ -31,8 +31,8 @@ working, and reads the detector on TRIG_OBS in the 1.8 V domain.
 | VDD5 | supply | 4.5 to 5.5 V | protected rail, clamp drain |
 | VSS | ground | 0 V | clamp source and body, substrate |
 | VDD18 | supply | 1.62 to 1.98 V | supply of TRIG_OBS and of the TM qualifier |
-| TM | input | VDD5 level | high holds the clamp off while VDD18 is up; internal pull-down, 2 pF to VSS |
-| TRIG_OBS | output | VDD18 level | high while the detector sees an event; low while VDD5 is absent |
+| TM | input | VDD5's level, 4.5 V or more, from its own source | high holds the clamp off while VDD18 is up; internal pull-down, 2 pF to VSS |
+| TRIG_OBS | output | VDD18 level | high while the detector sees an event; low while VDD5 is absent; load one 1.8 V logic input (such as one sky130_fd_sc_hd__inv_1) and 50 fF of wire; a pad or tester channel must be driven through a buffer |
 
 ## Operating conditions
 
@@ -42,8 +42,8 @@ working, and reads the detector on TRIG_OBS in the 1.8 V domain.
 | VDD18 | 1.62 | 1.98 | V | |
 | Junction temperature | -40 | 105 | C | |
 | Rail capacitance at the VDD5 pin | 100 | | pF | every result below assumes 100 pF |
-| VDD5 power-up ramp, 0 to 5.5 V | 10 | | us | faster ramps fire the clamp (see Application notes) |
-| TM high | 3.4 | VDD5 | V | with VDD18 up; the TM branch trips at 2.5 V (ff_hot) to 3.35 V (ss_cold) in a DC sweep of the branch alone (schematic) |
+| VDD5 power-up ramp, 0 to 5.5 V | 20 | | us | the ramp of the ramp_current row; faster ramps can fire the clamp (see Application notes) |
+| TM high | 4.5 | 5.5 | V | VDD5's level, 4.5 V or more, driven from its own source with VDD18 up (the tm bench drives the corner's VDD5 through 1 kohm) |
 | TM low | | 1.0 | V | or open; a floating TM is held off by its own 2 pF, also during zaps |
 
 ## Results
@@ -144,21 +144,23 @@ against 4.5 V.
 The IP is delivered as one macro, vdd5_clamp, 132.45 x 150.3 um
 (19907 um2), with its GDS and a LEF (CLASS BLOCK) written by Magic, both
 built by `make layout` (build/layout/vdd5_clamp.gds and .lef). Every pin is
-on metal5 and reaches an edge of the macro:
+on metal5, and in the LEF each pin is the whole of its metal shape below,
+reaching the edges named; the rest of the macro is obstruction on every
+layer:
 
-| Pin | Layer | Edge | Shape |
-|---|---|---|---|
-| VDD5 | metal5 | left | the array's VDD5 plate, 8.3 um high along the array's top edge |
-| VSS | metal5 | left and bottom | the array's VSS plate along the bottom edge |
-| TM | metal5 | left and top | tm_clamp's TM plate along the top edge |
-| VDD18 | metal5 | right | 2 um wide |
-| TRIG_OBS | metal5 | right | 4 um wide |
+| Pin | LEF direction | Layer | Edge | Shape (x0, y0 to x1, y1, um) |
+|---|---|---|---|---|
+| VDD5 | INOUT, POWER | metal5 | left | the array's VDD5 plate, 0, 24.74 to 107.61, 33.05 |
+| VSS | INOUT, GROUND | metal5 | left and bottom | the array's VSS plate, 0, 0 to 130.65, 8.31 |
+| TM | INPUT | metal5 | left and top | tm_clamp's TM plate, 0, 140.68 to 130.65, 150.3 |
+| VDD18 | INOUT, POWER | metal5 | right | 113.15, 44.0 to 132.45, 46.0 |
+| TRIG_OBS | OUTPUT | metal5 | right | 125.4, 90.05 to 132.45, 94.05 |
 
 Connect VDD5 and VSS to the pad ring along the plates' whole length: the
 1 A path runs from plate to plate inside the array. The macro's own
 configuration, signoff/vdd5_clamp_macro.toml, passes DRC, LVS against the
 netlist without wire loads, the LEF check, and a 1 A TLP on the macro
-extracted whole with wire resistance: 3.82 to 4.56 V over the corners and
+extracted whole with wire resistance: 3.70 to 4.44 V over the corners and
 both temperature ends. The kit's own 5 V clamp cell is 75 x 200 um
 (15000 um2) for the same 2.6 mm of device without a test input, observe
 output or pad protection.
@@ -233,14 +235,19 @@ climb of VDD5 after the clamp releases, which the bypass covers for about
 and releases within 1.70 to 3.14 us, and 1 uF slows the rail to 0.55 V/us,
 where the clamp does not fire. A current-limited supply sets the latch when
 its limit over the decoupling is 2 V/us or more and never at 0.64 V/us or
-less, and no case sets it twice. Supplies of 100 mA or more, or with 47 nF
-or more, release within 3.4 us (transistor sweeps, extracted core, previous
-revision).
+less (transistor sweeps, extracted core, previous revision). A supply of
+100 mA into 47 nF sets the latch once and is released within 2.5 us at
+tt, ss_cold and ff_hot (rows limited_release and limited_sets). A supply limited to
+more than 10 mA per nF of decoupling can hold the clamp on for good (see
+Current-limited supply).
 
 **Supply order and ramp.** VDD5 and VDD18 can come up in either order. With
 VDD5 absent TRIG_OBS stays low (below 1 uV with VDD18 and TM up). A VDD5
-ramp from 0 to 5.5 V in 10 us or longer leaves the clamp off at every corner
-(7 uA or less on the 20 us ramp). Ramps of 6 us or less can set the latch
+ramp from 0 to 5.5 V in 20 us leaves the clamp off at tt, ss_cold and
+ff_hot (0.69 uA or less, row ramp_current) and at the four corner crossings
+(0.70 uA or less, power_cycle runs, note on corner crossings). Ramps of 10 us left it
+off at tt, ss_cold and ff_hot in the false-triggering runs (previous
+revision), which ran no other corner. Ramps of 6 us or less can set the latch
 near 1 to 1.7 V of VDD5, and the clamp then draws up to 1.3 A from a stiff
 supply for about 1.5 us before it releases, once per ramp (false-triggering
 runs, previous revision). A power-down does not change this: the hold
@@ -249,10 +256,14 @@ the timer can be started only while VDD5 is above that charge, so the 20 us
 ramp after 100 us or 1 ms at 0 V draws what a first power-up draws (row
 power_cycle_current, every corner and both temperature ends).
 
-**TM and TRIG_OBS.** To test the supply at overstress, hold TM at VDD5 with
-VDD18 up before VDD5 rises. The clamp then stays off (at most 6 uA on a
-0 to 6 V ramp in 1 us), while TRIG_OBS follows the detector within 5 ns and
-shows the tester that the detector fired. After TM falls the disable holds
+**TM and TRIG_OBS.** To test the supply at overstress, drive TM from its
+own source to at least 4.5 V, with VDD18 up, before VDD5 rises; TM tied to
+the VDD5 pin does not hold the clamp off. The clamp then stays off (at most
+6 uA on a 0 to 6 V ramp in 1 us), while TRIG_OBS follows the detector within
+5 ns into one 1.8 V logic input (such as one sky130_fd_sc_hd__inv_1) and
+50 fF of wire, the load of every bench (3.29 ns worst over 30 mismatch
+samples a corner). A pad or tester channel must be driven through a buffer.
+The tester then sees on TRIG_OBS that the detector fired. After TM falls the disable holds
 until the detector is idle, so TM may be released while VDD5 is still high.
 Leave TM open or tie it to VSS in the application. A floating TM is held off
 by its own 2 pF, also during zaps, and needs VDD18 to act at all.
@@ -291,7 +302,10 @@ extracted core.
 
 **Current-limited supply.** A supply whose current limit holds (2, 3 or
 10 mA into 1 nF, benched with a PMOS current mirror) fires the clamp once
-and is released within 3.4 us (sign-off run, extracted core). The hold timer does not
+and is released within 3.5 us at tt, ss_cold and ff_hot (2.75 to 3.47 us,
+sign-off run, extracted core). At ss and 105 C it is released within 4.6 us
+(4.27 to 4.56 us, one decision each; one `signoff sim` of weak_supply at
+ss_cold with the temperature at 105 C); no other crossing was run. The hold timer does not
 start there, since its capacitor is charged only to the rail at the decision
 less a threshold. A supply limited to 20 mA into 1 nF (20 V/us) is not released at
 tt and ss_cold, since its climb outruns the detector bypass: keep the
