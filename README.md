@@ -441,9 +441,10 @@ KLayout module.
 
 ## Running
 
-`.ci/run` on a clean clone took 50 minutes on 8 cores on this revision, over
-the 30 minutes aimed at; the IP's configuration alone takes about 46 of them
-(its rows 24, its five planted faults 22), since its drawn arrays simulate
+`.ci/run` on a clean clone took 66 minutes on 8 cores on this revision (50
+on the previous one, with the same figures), over the 30 minutes aimed at;
+the IP's configuration alone takes most of them (its five planted faults
+28), since its drawn arrays simulate
 336 finger devices where the schematic had 42 units, and the power-cycle
 row and its fault each run twelve transients of up to 1 ms.
 
