@@ -142,8 +142,13 @@ $(VENV)/requirements.txt: requirements.txt | $(PYTHON)
 demo: setup netlists layout
 	for bench in hbm tlp; do signoff sim signoff/vdd5_clamp.toml $$bench --corner tt || exit 1; done
 
+# The rules between diffusion and HVI that the sign-off's DRC decks do not
+# run (diff/tap.21 and diff/tap.23), on each cell that a configuration draws.
+HVI_CELLS := trigger_core clamp_array vdd5_clamp
+
 test: setup netlists layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/hvi_rules.py $(HVI_CELLS:%=$(BUILD)/layout/%.gds)
 	for config in $(RUNS); do \
 	  signoff run $$config || { echo "failed: signoff run $$config"; exit 1; }; \
 	  echo "done: signoff run $$config"; \

@@ -490,7 +490,10 @@ Review of the drawn array and macro:
   tm_pad keeps its wells 0.6 um inside its edge, 2.1 um from the array's
   collector well. tm_clamp's collector well lies 1.0 um above the core's
   upper VSS rail. Magic's full rules and the kit's KLayout deck pass on
-  the macro.
+  the macro. Neither runs diff/tap.21 and diff/tap.23 (diffusion or tap
+  against HVI); layout/hvi_rules.py runs them in ``make test`` on the core,
+  the array and the macro and finds no place that breaks them. The hold
+  timer's strip NMOS keep their HVI 0.18 um from the RT resistor's p+ ring.
 - Open: with tm_clamp extracted with wire resistance, a negative 2 kV zap
   from TM to VSS reached -4.57 V at tt and -40 C (one ``signoff sim``
   run), against -1.67 V with capacitance and the lumped buses that the

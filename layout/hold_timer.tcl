@@ -15,7 +15,7 @@ set res_y 19.04
 set mim_left 1.4                 ;# 1.34 um or more from C_DET in the cell to its left (capm.11)
 set mim_top 36.1                 ;# below the strip, so metal3 is free over it
 
-set nmos_bottom 37.54            ;# strip NMOS taps 0.27 um above the RT ring
+set nmos_bottom 37.63            ;# strip NMOS HVI 0.18 um above the RT ring (diff/tap.23)
 set pmos_top 40.6
 set column_x 37.6
 set mds_bottom 3.7

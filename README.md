@@ -217,7 +217,11 @@ state first shows, to TRIG_OBS, so the replica and both VDD5 inverters are
 inside it.
 
 The trigger core's own configuration, signoff/trigger_core.toml, passes DRC
-(the kit's KLayout deck and Magic's full rules), LVS and its one row:
+(the kit's KLayout deck and Magic's full rules), LVS and its one row.
+Neither deck runs the kit's diff/tap.21 and diff/tap.23 (diffusion or tap
+across HVI, and diffusion or tap outside HVI closer than 0.18 um to it), so
+`make test` runs them with layout/hvi_rules.py on trigger_core, clamp_array
+and the macro, and fails on any place that breaks them; it finds none.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -424,7 +428,7 @@ The flow runs on a Linux machine with these tools on PATH:
 | xschem | leaf cell netlists |
 | Magic | trigger core layout and extraction |
 | netgen | LVS |
-| KLayout | DRC, and its Python module for the layout picture |
+| KLayout | DRC, and its Python module for the HVI rules (layout/hvi_rules.py) and the layout picture |
 
 The sky130A PDK must be installed under $PDK_ROOT (/opt/pdk by default).
 Every target that needs the PDK stops at once, naming the path, when
@@ -455,7 +459,7 @@ GNU make and Python 3 with NumPy (pytest for the tests).
 
 ```
 make demo    # HBM and TLP benches at the typical corner, printing the peaks
-make test    # installs the Python test packages, then tests and signoff run on every configuration
+make test    # installs the Python test packages, then the tests, the HVI rules on the drawn cells, and signoff run on every configuration
 ```
 
 Other targets: `make netlists` writes the leaf netlists and the core's LVS
@@ -480,11 +484,11 @@ datasheet's results table from the last `make test`.
 |---|---|
 | xschem/ | leaf cells: rc_detector, trigger_latch, hold_timer, clamp_driver, observe, tm_input, tm_pad, clamp_unit |
 | spice/ | clamp_array, trigger_core, its estimated wire loads, tm_protect (the TM pad), vdd5_clamp (the IP) |
-| layout/ | Magic scripts of the drawn leaf cells and of the trigger core that joins them |
+| layout/ | Magic scripts of the drawn leaf cells and of the trigger core that joins them, and hvi_rules.py |
 | benches/ | ngspice decks, shared bench parts, figures.py (figures from each deck's raw file) |
 | signoff/ | vdd5_clamp.toml (the IP), trigger_core.toml (the drawn core), the locked limits, the pending list, views/drawn_blocks.toml (the drawn blocks and their extraction, which the IP's configuration and the crossings include) |
 | crossings/ | the corner-crossing configuration, outside signoff/ so that CI leaves it out |
 | model/ | the error model, its command bench (extract.py) and the maps |
 | sweeps/ | configurations, decks and scripts of the longer transistor sweeps |
-| tests/ | tests of the measurements, the model and the generators, inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | tests of the measurements, the model, the generators and the HVI rules check, inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review, model, false triggering, sweeps, corner crossings, design notes, the plots and their scripts |

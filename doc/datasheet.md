@@ -137,7 +137,10 @@ its row: GATE above 2.5 V within 0.82 to 0.89 ns of VDD5 passing 1.5 V on
 the HBM edge, against 0.9 ns. The clamp array's configuration,
 signoff/clamp_array.toml, extracts it with its wire resistance: it takes
 1 A at 3.51 to 4.26 V with its gate at VDD5 (ss_cold and 105 C worst),
-against 4.5 V.
+against 4.5 V. Neither DRC deck runs the kit's diff/tap.21 and diff/tap.23
+(diffusion or tap across HVI, and diffusion or tap outside HVI closer than
+0.18 um to it); `make test` runs them (layout/hvi_rules.py) on the core, the
+array and the macro, and finds no place that breaks them.
 
 ## Macro
 
