@@ -513,11 +513,11 @@ Mismatch runs 30 fixed-seed samples at tt, ss_cold and ff_hot where matching
 matters, on the extracted core (block benches on the schematic leaf cells):
 
 - INV1 against its replica: tm_observe_mismatch, from REP to TRIG_OBS,
-  worst 2.90 to 3.29 ns over the three corners against 50 ns; replica_match,
-  the difference of their trip lags, worst 0.040 to 0.056 V against 0.15 V.
+  worst 2.65 to 3.27 ns over the three corners against 50 ns; replica_match,
+  the difference of their trip lags, worst 0.043 to 0.060 V against 0.15 V.
 - The latch on the 10 ohm step (step_sets_mismatch, step_release_mismatch):
-  one decision in every sample, worst release 2.15 to 2.67 us.
-- The qualifier (fast_ramp_dis_mismatch): worst DIS 0.149 to 0.178 V.
+  one decision in every sample, worst release 1.75 to 2.09 us.
+- The qualifier (fast_ramp_dis_mismatch): worst DIS 0.127 to 0.151 V.
 - The glitch rows of the specification: latch unset and no current above
   1 mA in every sample. The 1.0 V glitch (glitch1v_sets): no decision in any
   sample.

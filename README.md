@@ -207,7 +207,7 @@ the channel current that the specification states.
 | glitch_latch (30 samples) | 0 | 0 | 0 | 0 |
 | glitch_settle (30 samples) | at most 200 ns | 0 | 0 | 0 |
 | tm_current | at most 50 uA | 0.312 | 0.0038 | 5.92 |
-| tm_observe | at most 50 ns | 1.25 | 3.11 | 2.67 |
+| tm_observe | at most 50 ns | 1.28 | 3.11 | 2.67 |
 | leakage | at most 2 uA | | | 0.713 |
 | quiescent | at most 5 uW | 0.0344 | | |
 | model_peak (model against transistors, 1 A TLP peak) | at most 5 % | 0.0075 | 0.006 | 0.009 |
@@ -250,15 +250,15 @@ The project adds rows of its own for cases found in review:
 | latch_set_lag_2v2, _5v5 | at most 1.6 V | 1.31 | 1.46 | 1.13 |
 | latch_reset_lag_2v2, _5v5 | at least 0.4 V | 0.455 | 0.457 | 0.468 |
 | latch_hysteresis_2v2, _5v5 | at least 0.15 V | 0.177 | 0.193 | 0.156 |
-| fast_ramp_dis_mismatch (30 samples) | at most 0.5 V | 0.142 | 0.152 | 0.128 |
-| tm_observe_mismatch (30 samples) | at most 50 ns | 2.90 | 3.29 | 2.97 |
+| fast_ramp_dis_mismatch (30 samples) | at most 0.5 V | 0.141 | 0.151 | 0.127 |
+| tm_observe_mismatch (30 samples) | at most 50 ns | 2.65 | 3.27 | 2.83 |
 | step_sets_mismatch (30 samples) | at most 1 | 1 | 1 | 1 |
-| step_release_mismatch (30 samples) | at most 5.0 us | 1.94 | 2.10 | 1.76 |
+| step_release_mismatch (30 samples) | at most 5.0 us | 1.93 | 2.09 | 1.75 |
 | replica_match (INV1 and replica trip lags, 30 samples) | at most 0.15 V | 0.0530 | 0.0596 | 0.0429 |
 | glitch1v_sets (1.0 V glitch on 5.5 V, 30 samples) | 0 | 0 | 0 | 0 |
 | weak_supply_release (3 and 10 mA into 1 nF, PMOS current mirror) | at most 5.0 us | 3.33 | 3.47 | 3.19 |
 | weak_supply_sets | at most 1 | 1 | 1 | 1 |
-| weak_supply_release_2ma (stretch, not judged) | at most 5.0 us | 2.76 | 3.16 | 2.98 |
+| weak_supply_release_2ma (stretch, not judged) | at most 5.0 us | 2.75 | 3.16 | 2.98 |
 | weak_supply_release_20ma (stretch, not judged) | at most 5.0 us | 5.67 | 20 (never) | 2.79 |
 | hold (timer and driver, decisions of 0.5 to 5 ns) | at least 1.25 us | 1.80 | 2.08 | 1.49 |
 | power_cycle_current (ramp back after 100 us or 1 ms at 0 V, -40 and 105 C) | at most 100 uA | 0.319 | 0.150 | 0.686 |
@@ -318,11 +318,11 @@ so.
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | powered_zap_late (after the first 20 ns of the flat top) | at most 7.0 V | 4.46 | 4.55 | 4.37 |
-| powered_zap_release (from the line's end) | at most 5.0 us | 3.28 | 3.75 | 2.76 |
+| powered_zap_release (from the line's end) | at most 5.0 us | 3.28 | 3.78 | 2.76 |
 | powered_zap_long_late (both lines, 20 to 114 V) | at most 7.0 V | 6.7 | 6.79 | 6.61 |
 | powered_zap_long_release (from the second line's end) | at most 5.0 us | 2.59 | 2.83 | 2.77 |
-| powered_zap_edge (pending) | at most 7.0 V | 7.79 | 7.92 | 7.93 |
-| powered_zap_long_edge (pending) | at most 7.0 V | 8.06 | 7.92 | 8.14 |
+| powered_zap_edge (pending) | at most 7.0 V | 7.79 | 8.05 | 7.93 |
+| powered_zap_long_edge (pending) | at most 7.0 V | 8.06 | 8.05 | 8.14 |
 
 The late peak grows with the line and is set by the array's I-V at 2.2 A:
 the worst figures are all at 114 V and 105 C. After the line the hold
@@ -445,10 +445,10 @@ KLayout module.
 
 ## Running
 
-`.ci/run` on a clean clone took 66 minutes on 8 cores on this revision (50
-on the previous one, with the same figures), over the 30 minutes aimed at;
+`.ci/run` on a clean clone took 57 minutes on 8 cores on this revision (66
+on the previous one), over the 30 minutes aimed at;
 the IP's configuration alone takes most of them (its five planted faults
-28), since its drawn arrays simulate
+22), since its drawn arrays simulate
 336 finger devices where the schematic had 42 units, and the power-cycle
 row and its fault each run twelve transients of up to 1 ms.
 

@@ -78,7 +78,7 @@ decks run the extracted core.
 | latch state (1 set, 0 unset) after a 500 mV step with a 2 ns edge on a 5.5 V rail | 0 | 0 | 0 | at most 0 |  | yes |
 | same step: time from the step to the last instant the clamp channel current exceeds 1 mA, 0 if it never does | 0 | 0 | 0 | at most 200 | ns | yes |
 | TM held high: peak clamp channel current during a 0 to 6.0 V ramp over 1 us and the rest of the tm run | 0.003782 | 0.3122 | 5.918 | at most 50 | uA | yes |
-| TM high: largest delay from an edge of the detector output DET (at VDD5/2) to the matching TRIG_OBS edge (at VDD18/2), over every DET edge once VDD5 has reached 3 V: the recovery after the ramp and both edges of a 10 ns step from 3 V to 6 V that follows it | 1.252 | 1.252 | 3.108 | at most 50 | ns | yes |
+| TM high: largest delay from an edge of the detector output DET (at VDD5/2) to the matching TRIG_OBS edge (at VDD18/2), over every DET edge once VDD5 has reached 3 V: the recovery after the ramp and both edges of a 10 ns step from 3 V to 6 V that follows it | 1.285 | 1.285 | 3.107 | at most 50 | ns | yes |
 | VDD5 current at 5.5 V, 105 C, fast corner, clamp idle | 0.7133 |  | 0.7133 | at most 2 | uA | yes |
 | VDD5 and VDD18 power at 5 V, typical, clamp idle | 0.0344 | 0.0344 | 0.0344 | at most 5 | uW | yes |
 | model against transistors on the VDD5 peak of the 1 A TLP, model parameters from block simulations at the same corner | 0.00605 | 0.007535 | 0.008984 | at most 5 | % | yes |
@@ -90,7 +90,7 @@ decks run the extracted core.
 | VDD18 and TM up while VDD5 is absent, then a 100 us VDD5 ramp: TRIG_OBS stays low | 3.39e-08 | 3.684e-08 | 5.717e-08 | at most 0.2 | V | yes |
 | VDD5 0 to 5.5 V in 50 ns through 1 ohm, VDD18 up, TM floating on its pad: DIS peak, the disable never rises | 0.1253 | 0.1403 | 0.1507 | at most 0.5 | V | yes |
 | same ramp: the clamp conducts above 100 mA for at least as long as on the specification's step | 1426 | 1465 | 1518 | at least 300 | ns | yes |
-| 2 kV HBM into the unpowered rail, VDD18 floating: DIS peak | 0.1925 | 0.1974 to 0.2077 | 0.2086 | at most 0.5 | V | yes |
+| 2 kV HBM into the unpowered rail, VDD18 floating: DIS peak | 0.1926 | 0.1974 to 0.2077 | 0.2086 | at most 0.5 | V | yes |
 | 1 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1805 | 0.1822 to 0.187 | 0.1913 | at most 0.5 | V | yes |
 | 1.5 A TLP into the unpowered rail, VDD18 floating: DIS peak | 0.1868 | 0.1894 | 0.1943 | at most 0.5 | V | yes |
 | 8 kV HBM into the unpowered rail, VDD18 floating, TM floating on its pad: DIS peak | 0.2247 | 0.2281 to 0.2804 | 0.2832 | at most 0.5 | V | yes |
@@ -99,8 +99,8 @@ decks run the extracted core.
 | same zap: largest VDD5 after 200 ns | 4.418 | 4.538 to 5.262 | 5.39 | at most 7 | V | yes |
 | 1 A TLP into the unpowered VDD5 rail with VDD18 up, TM floating on its pad: DIS peak | 0.1803 | 0.182 to 0.1868 | 0.1911 | at most 0.5 | V | yes |
 | same pulse: VDD5 peak, as the specification's TLP row | 3.555 | 3.657 to 4.185 | 4.295 | at most 7 | V | yes |
-| 2 kV HBM between TM and VSS, VDD5 or VDD18 (ref 0, 1, 2), both polarities, supplies unpowered: largest TM - VSS | -3.692e-15 | -3.186e-18 to 6.549 | 6.666 | at most 7 | V | yes |
-| same zaps: least TM - VSS | -1.667 | -1.666 to 5.257e-20 | 4.546e-18 | at least -2.5 | V | yes |
+| 2 kV HBM between TM and VSS, VDD5 or VDD18 (ref 0, 1, 2), both polarities, supplies unpowered: largest TM - VSS | -1.965e-14 | -2.324e-18 to 6.549 | 6.666 | at most 7 | V | yes |
+| same zaps: least TM - VSS | -1.667 | -1.666 to 3.714e-18 | 3.714e-18 | at least -2.5 | V | yes |
 | same zaps: largest voltage across a gate oxide on TM's side (MS1, MPAD, the secondary and the primary, gate against drain, source and body) | 0.8925 | 0.8925 to 6.542 | 6.659 | at most 7 | V | yes |
 | TM driven from 0 to VDD5 in 10 ns through 1 kohm with VDD18 up, 1 us before the tm bench's ramp and step: peak clamp channel current, so the pad protection never holds TM below the TM branch's threshold | 0.003977 | 0.3197 | 6.022 | at most 50 | uA | yes |
 | R_DET times C_DET of the extracted core, from the DETN step of the model bench: long enough for 300 ns of on-time, short enough that a slow power-up lags well below the set point | 0.6206 | 0.7529 | 0.8974 | at least 0.55 and at most 0.95 | us | yes |
@@ -110,22 +110,22 @@ decks run the extracted core.
 | as latch_reset_lag_2v2 with VDD5 at 5.5 V | 0.9717 | 1.131 | 1.269 | at least 0.4 | V | yes |
 | set lag less reset lag, VDD5 at 2.2 V | 0.3443 | 0.5208 | 0.6742 | at least 0.15 | V | yes |
 | set lag less reset lag, VDD5 at 5.5 V | 0.1563 | 0.1777 | 0.1933 | at least 0.15 | V | yes |
-| the qualifier under mismatch: DIS peak on the 50 ns ramp | 0.1235 | 0.1391 to 0.1419 | 0.1517 | at most 0.5 | V | yes |
-| INV1 against its replica under mismatch: delay from the replica's output REP to TRIG_OBS in the tm run | 0.3486 | 0.3486 to 2.896 | 3.293 | at most 50 | ns | yes |
+| the qualifier under mismatch: DIS peak on the 50 ns ramp | 0.1235 | 0.1392 to 0.1413 | 0.1513 | at most 0.5 | V | yes |
+| INV1 against its replica under mismatch: delay from the replica's output REP to TRIG_OBS in the tm run | 0.3611 | 0.3611 to 2.653 | 3.267 | at most 50 | ns | yes |
 | the latch under mismatch: set events on the 10 ohm step | 1 | 1 | 1 | at most 1 |  | yes |
-| the latch under mismatch: release on the 10 ohm step | 1.649 | 1.789 to 1.941 | 2.101 | at most 5 | us | yes |
+| the latch under mismatch: release on the 10 ohm step | 1.643 | 1.765 to 1.928 | 2.086 | at most 5 | us | yes |
 | 1 A TLP line (57 V behind 50 ohm, 10 ns rise, 100 ns flat top) switched onto VDD5 held at 5.5 V through 10 ohm: VDD5 after the first 20 ns of the flat top, the clamp never gives up | 3.904 | 3.992 to 4.459 | 4.549 | at most 7 | V | yes |
-| same line: VDD5 on the edge, up to 20 ns into the flat top | 7.594 | 7.594 to 7.79 | 7.926 | at most 7 | V | no |
-| same line: last instant the clamp current exceeds 1 mA, from the line's end | 2.159 | 2.541 to 3.277 | 3.754 | at most 5 | us | yes |
+| same line: VDD5 on the edge, up to 20 ns into the flat top | 7.594 | 7.594 to 7.79 | 8.048 | at most 7 | V | no |
+| same line: last instant the clamp current exceeds 1 mA, from the line's end | 2.159 | 2.541 to 3.277 | 3.78 | at most 5 | us | yes |
 | TLP line with a 1 us flat top onto VDD5 held at 5.5 V, then a second 100 ns line 2 us after the first ends, at 20 to 114 V open circuit behind 50 ohm (about 0.3 to 2.2 A): VDD5 after the first 20 ns of each flat top | 2.571 | 2.64 to 6.701 | 6.791 | at most 7 | V | yes |
 | same lines at 57 V (1 A): VDD5 on either edge, up to 20 ns into each flat top | 7.703 | 7.79 to 8.062 | 8.141 | at most 7 | V | no |
-| same lines at every amplitude: last instant the clamp current exceeds 1 mA, from the second line's end | 0.7326 | 2.365 to 2.585 | 2.834 | at most 5 | us | yes |
+| same lines at every amplitude: last instant the clamp current exceeds 1 mA, from the second line's end | 0.7326 | 2.364 to 2.588 | 2.834 | at most 5 | us | yes |
 | 1.0 V step with a 2 ns edge on a 5.5 V rail through 1 ohm: latch decisions, since a false set holds amperes on a stiff supply | 0 | 0 | 0 | at most 0 |  | yes |
 | VDD5 up to 5.5 V, idle 25 us, down to 0 in 1 us and held there for 100 us or 1 ms, then the ramp row's 0 to 5.5 V over 20 us through 1 ohm with VDD18 up: peak clamp channel current of the ramp back | 3.198e-06 | 1.034e-05 to 0.3187 | 0.6858 | at most 100 | uA | yes |
 | hold timer and driver alone, started by a decision of 0.5 to 5 ns on a rail that rises from 4.5 or 5.5 V to 7 V and collapses to 3 V or 1 V: SD rising to HON falling, which must outlast a 1 us line | 1.493 | 1.796 to 2.636 | 3.104 | at least 1.25 | us | yes |
 | 5.5 V supply held to 3 mA or 10 mA by a 5 V PMOS current mirror, into 1 nF: last instant the clamp current exceeds 1 mA, from the supply's start | 2.934 | 3.188 to 3.33 | 3.474 | at most 5 | us | yes |
 | same current-limited supplies: latch decisions | 1 | 1 | 1 | at most 1 |  | yes |
-| same supply held to 2 mA, below the weakest supply the release row covers | 2.755 | 2.755 | 3.155 | at most 5 | us | yes (stretch, not judged) |
+| same supply held to 2 mA, below the weakest supply the release row covers | 2.754 | 2.754 | 3.155 | at most 5 | us | yes (stretch, not judged) |
 | same supply held to 20 mA, above the 10 V/us climb that the bypass follows | 2.79 | 5.667 | 20 | at most 5 | us | no (stretch, not judged) |
 | INV1 and its replica on one DETN sweep at 5.5 V: difference of their trip lags, so that TRIG_OBS reports the threshold the latch uses | 0.005203 | 0.01594 to 0.05295 | 0.05955 | at most 0.15 | V | yes |
 
@@ -264,7 +264,7 @@ own source to at least 4.5 V, with VDD18 up, before VDD5 rises; TM tied to
 the VDD5 pin does not hold the clamp off. The clamp then stays off (at most
 6 uA on a 0 to 6 V ramp in 1 us), while TRIG_OBS follows the detector within
 5 ns into one 1.8 V logic input (such as one sky130_fd_sc_hd__inv_1) and
-50 fF of wire, the load of every bench (3.29 ns worst over 30 mismatch
+50 fF of wire, the load of every bench (3.27 ns worst over 30 mismatch
 samples a corner). A pad or tester channel must be driven through a buffer.
 The tester then sees on TRIG_OBS that the detector fired. After TM falls the disable holds
 until the detector is idle, so TM may be released while VDD5 is still high.
@@ -334,7 +334,7 @@ sign-off run.
   system-level zap (schematic runs, low_us and least_v of powered_zap and
   powered_zap_long).
 - **Zap on a powered rail, edge.** A 1 A line onto VDD5 held at 5.5 V peaks
-  at 7.79 V (tt) to 7.93 V (ff_hot) on its edge, before the
+  at 7.79 V (tt) to 8.05 V (ss_cold at 105 C) on its edge, before the
   clamp conducts, against a target of 7.0 V. The latch may not commit below
   1.0 V of lag (the glitch immunity above), and the drive takes at least the
   trigger delay, so 7.2 V is the least edge for this architecture
