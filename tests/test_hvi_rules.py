@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import hvi_rules  # noqa: E402
 
+# typed here rather than taken from the check, so that a wrong layer there fails
 HVI = (75, 20)
 TAP = (65, 44)
 DIFF = (65, 20)

@@ -455,7 +455,7 @@ row and its fault each run twelve transients of up to 1 ms.
 The project needs `signoff`, the sign-off command installed on the machine:
 only a run whose last line is SIGNOFF PASS is signed off. It also needs
 ngspice, xschem, Magic, netgen and KLayout, the sky130A PDK under $PDK_ROOT,
-GNU make and Python 3 with NumPy (pytest for the tests).
+GNU make and Python 3 with NumPy (pytest and GNU patch for the tests).
 
 ```
 make demo    # HBM and TLP benches at the typical corner, printing the peaks
